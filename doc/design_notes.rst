@@ -1,0 +1,156 @@
+Design notes
+============
+
+Each note records a design failure met on the way, its cause and its fix.
+All runs are schematic simulations in ngspice with the kit's models.
+
+bias_mirror
+-----------
+
+Slow start of the mirror
+   pbias carries twelve mirror units (about 300 fF) against a 2 uA
+   reference, so it settled in more than 250 ns after en rose. A capacitive
+   kick from the enable line landed wrong at one corner or another. A timed
+   boost replica (four extra reference units with their own cascodes and a
+   four-unit sink) now joins the reference for about 70 ns after en, and ia
+   settles within 1% in about 150 ns at every corner.
+
+Sink gate behind a pass gate
+   The NMOS sink was first switched at its gate through a pass gate, which
+   barely conducts at 0.8 V at ss_cold, so the gate crept up over 300 ns.
+   The sink is now switched at its drain.
+
+Boost units through one cascode
+   The first boost units shared the reference's cascode, which at 10 uA
+   pushed them into triode and left the boost 60% high. Each boost unit now
+   has its own cascode and a source switch.
+
+Comparator units sized for the old mirror unit
+   Widening the mirror unit to w=4 l=2 cut the comparator's currents to a
+   quarter, because its tail and second-stage devices were copies of the
+   old unit. Both blocks now share one unit and must change together.
+
+Reference sink near triode
+   A w=4 l=0.5 cascode on the reference sink left the sink 0.19 V, so its
+   current followed vdd by 0.45%. A w=8 l=1 cascode, repeated on each input
+   diode unit, fixed it and brought ia to 10.03 uA at tt.
+
+Cascode drop too large
+   With rcasc at l=300 pcasc sat at 0.23 V at ss_cold, the sink left
+   saturation and ia moved 0.9 to 4.2% over supply. l=240 gives 0.45 to
+   0.5 V across each unit with the sink saturated.
+
+Stack current switched at the source
+   The ring_en and en switches of istack sat at the source of a device in
+   weak inversion, and their few millivolts cost 7.5% of istack at
+   ss_cold. They now sit at the drain.
+
+comparator
+----------
+
+Triode input device on a mirror load
+   With a plain mirror load the inn-side input device entered triode when
+   its drain was pulled toward the common source, which made the falling
+   delay 5.5 ns. Weak diode clamps on both drain nodes reduced this only in
+   part.
+
+Symmetric mirror comparator rejected
+   A symmetric current-mirror first stage had too little headroom at 0.3 V
+   common mode (input devices in triode) and too little gain, giving 19 mV
+   of offset and a delay sum of about 10 ns.
+
+Delay over 4 ns
+   The first comparator took 4.0 to 6.8 ns. The tail was raised to 14 uA,
+   two inverters now follow the second stage, and a resistor between the
+   load drains replaced the diode clamps. Every delay is now 2.3 to 3.8 ns.
+
+Triode input pair at ff_hot
+   The low-threshold load's 0.6 V drain level left an l=0.5 input pair
+   nearly in triode at ff_hot, which gave -17 mV of offset and a 6.7 ns
+   falling delay. The pair is now l=0.75.
+
+Offset at hot corners
+   The second-stage NMOS drain sat near vdd/2 while the load's drain sat
+   near 0.6 V, so drain-induced barrier lowering gave an offset at hot
+   corners. A cascode with its gate on the tail node holds the drain near
+   the load's level.
+
+rc_core and phase_latch
+-----------------------
+
+Double toggle at each swap
+   The first loop ran at 15 MHz. The dummies on na and nb switched one
+   inverter after the resistor switch, kicked the small nodes by about
+   0.2 V and made the comparator glitch back. The dummies are now gated by
+   the other phase, and the latch's set and reset inputs are blanked for
+   3.6 to 6.7 ns after each swap.
+
+Switch charge moved the period with supply
+   The core alone moved 0.34% from 1.62 to 1.98 V with ideal current
+   sources. About 75% of the resistor switch's channel charge stays on na
+   or nb, so a half-width dummy compensated too little. A dummy of 0.7 of
+   the switch width brings the movement to 0.02%.
+
+Resistor switch drop
+   With a 20 um switch the drop reached 0.21 to 0.24% of Vref at ss and
+   1.62 V between 27 and 85 C. The switch is now 26 um wide, at most 0.18%.
+
+Fine step with a 1.41 um unit
+   The off-state bank switch junction takes about 4% of each step, so a
+   1.41 um unit gave 0.243%. The unit is now 1.43 um (0.248% at tt).
+
+Three-unit coarse step
+   A coarse step of three units exceeded 0.75% of C at ss. The coarse step
+   is two units (0.69% at ss_cold).
+
+sense_regulator and sense_ring
+------------------------------
+
+Native follower never turns off
+   nfet_03v3_nvt has a threshold at or below 0 V, so with its gate grounded
+   and vreg clamped it still carried 5 to 14 uA. A PMOS header on vdds,
+   opened by ring_en, now cuts the path. The kit's native device also sits
+   in the substrate, so a copy of the lower follower device in the stack
+   cancels its Vgs and body effect.
+
+Supply rejection of one follower
+   A single native follower at its longest model length (0.9 um) moved vreg
+   13 mV from 1.62 to 1.98 V. A self-cascoded pair (W=16 over W=4) moves
+   it about 1 mV with an ideal 2 uA stack current, and 3 to 4 mV with the
+   real bias mirror.
+
+Off current at ff_hot
+   The sensing path drew 0.147 uA at ff, 85 C, 1.98 V with ring_en low,
+   mostly leakage of L=0.15 PMOS devices. Every PMOS on vdds is now at
+   least L=0.25 and the header L=0.5, for 13 nA.
+
+Level shifter stuck
+   An lvt W=1 pull-down against a 0.42/0.5 PMOS never flipped the shifter
+   from a 0.7 V input. The pull-downs are now W=3 against 0.42/1 pull-ups.
+
+Clamp order on ring_en low
+   With L=1 delay inverters the gate clamp and the vreg clamp switched
+   within 1 ns of each other. L=4 inverters now delay the vreg clamp by 6
+   to 10 ns after the gate is grounded.
+
+Wire loads slowed the ring
+   Estimated wire loads of 1 fF on each ring node cut the frequency 14%,
+   because a ring node holds only about 7 fF. The ring devices went from
+   L=0.78 to L=0.6.
+
+Weak temperature slope at ss
+   The ring gave only 26.6 counts from 27 to 85 C at ss, because the
+   low-threshold NMOS is strongly on there. A regular-threshold pull-down in
+   stage 3 raises it to 39 counts.
+
+Measure named like a node
+   In a .control block, ``meas tran vreg avg v(vreg)`` creates a vector
+   named vreg, and every later v(vreg) reads that vector, so later figures
+   came back as 0. Measurements are named apart from nodes.
+
+Simulation accuracy of the oscillator
+   The frequency of one oscillator run moved by 0.5% between a 0.1 ns and a
+   0.5 ns print step at the default reltol of 1e-3. With gear integration
+   and reltol=1e-4 the runs at 0.1, 0.25 and 0.5 ns agree within 0.01%, so
+   every simulation uses those options, 0.5 ns steps with the ring off and
+   0.2 ns with it on.
