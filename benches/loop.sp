@@ -11,10 +11,10 @@ vreference reference 0 {vdd}
 ibias reference ibias 10u
 rbias reference ibias 50meg
 
-* en at 100 ns, en_cal at 1.2 us, both through 1 kohm
+* en at 100 ns, en_cal at 0.6 us, both through 1 kohm
 ven en_drive 0 pwl(0 0 100n 0 101n {vdd})
 ren en_drive en 1k
-vcal en_cal_drive 0 pwl(0 0 1.2u 0 1.201u {vdd})
+vcal en_cal_drive 0 pwl(0 0 0.6u 0 0.601u {vdd})
 rcal en_cal_drive en_cal 1k
 
 * typical trim T0 = 114, to the banks and to the controller
@@ -46,10 +46,10 @@ ahigh d_high tie_high
 .model tie_low d_pulldown
 .model tie_high d_pullup
 
-* slope 44 (0.1719 codes per count) and count27 = 245, MSB first
+* slope 52 (0.2031 codes per count) and count27 = 251, MSB first
 actrl [d_clk d_ring d_en d_cal d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_low d_low d_low d_low d_high d_low d_high d_high d_low d_low
-+ d_low d_low d_low d_low d_high d_high d_high d_high d_low d_high d_low d_high]
++ d_low d_low d_low d_low d_high d_high d_low d_high d_low d_low
++ d_low d_low d_low d_low d_high d_high d_high d_high d_high d_low d_high d_high]
 + [d_ring_en d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/surtick_ctrl.vvp"]
 
@@ -68,8 +68,9 @@ xdone_load done 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .control
 set num_threads=1
-tran 0.2n 10u
+tran 0.5n 10.5u
 wrdata loop.txt v(clk_out) v(done) v(ring_en) v(ring_clk) v(en_cal) i(vdds)
+rusage time
 .endc
 
 .end

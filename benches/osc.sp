@@ -52,6 +52,7 @@ meas tran ivdd avg i(vdd) from=1.2u to=2.1u
 meas tran ivdds avg i(vdds) from=1.2u to=2.1u
 let idd_ua = -(ivdd + ivdds) * 1e6
 print idd_ua
+rusage time
 .endc
 
 .end

@@ -48,6 +48,7 @@ let ring_low_mhz = 40 / low_cycles / 1e6
 let ring_high_mhz = 40 / high_cycles / 1e6
 let count_delta = abs(40 / high_cycles - 40 / low_cycles) * 4e-6
 print vreg_low_mv vreg_high_mv vreg_delta_mv ring_low_mhz ring_high_mhz count_delta
+rusage time
 .endc
 
 .end

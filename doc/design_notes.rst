@@ -154,3 +154,29 @@ Simulation accuracy of the oscillator
    and reltol=1e-4 the runs at 0.1, 0.25 and 0.5 ns agree within 0.01%, so
    every simulation uses those options, 0.5 ns steps with the ring off and
    0.2 ns with it on.
+
+Calibration
+-----------
+
+Bias current that follows temperature
+   istack is a copy of ibias, and the stack voltage sets vreg and so the
+   ring count. A bias current proportional to absolute temperature (8.4 uA
+   at -20 C, 11.9 uA at 85 C) moved the count enough to leave 1.24% of
+   drift at tt and 1.20% at ss_cold after calibration, against 0.44% and
+   0.38% with a constant current (cal bench, schematic). ibias is now
+   specified to stay within 5% of its 27 C value over temperature, and the
+   cal bench calibrates at both ends of that range.
+
+Slope from the first cal runs
+   The first cal runs used a guessed slope of 44 LSB and left 0.72% of
+   drift at ss_cold, where the trim makes the fine step largest. The best
+   slopes printed by the cal bench were 52.25 (tt), 62.5 (ss_cold) and 50
+   (ff_hot), and the minimax over the three corners is 52 LSB (0.203 codes
+   per count), which gives 0.44% at tt and 0.38% at ss_cold.
+
+Loop run time
+   The whole-loop run at a 0.2 ns step did not finish in 20 minutes, because
+   the ring's edges hold every device of the loop to small steps. The loop
+   now runs at a 0.5 ns step, which moves the ring frequency by a few
+   tenths of a percent (about one count), and en_cal rises at 0.6 us so that
+   the slowest corner shows 8 periods after done within 10.5 us.

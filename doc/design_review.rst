@@ -106,9 +106,12 @@ plan and the design was changed where the case held.
      - A bias current that changes with temperature (PTAT) moves vreg and so
        the ring count by about three codes, which no budget line holds.
      - serious
-     - Still open. The permitted ibias drift is not yet specified, and the
-       cal bench runs with a constant 10 uA.
-     - Listed as pending.
+     - The case held. A PTAT ibias gave 1.24% at tt and 1.20% at ss_cold
+       after calibration (cal bench, schematic). ibias is therefore specified
+       to stay within 5% of its 27 C value from -20 to 85 C, and the cal
+       bench calibrates at both ends of that range in both directions. Its
+       line in the error budget waits for the budget script.
+     - ``temperature_drift_bias`` (cal bench) at every corner.
    * - S4
      - It is undefined whether en_cal already high when en rises starts a
        calibration.

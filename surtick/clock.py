@@ -7,10 +7,11 @@ SETTLE = 1.2e-6
 PERIODS = 4
 
 
-def oscillator(setup, name, trim, code, temp, vdd):
+def oscillator(setup, name, trim, code, temp, vdd, bias=10e-6):
     """Frequency (Hz) of clk_out over the last 4 periods after 1.2 us, ring off."""
     stop = SETTLE + (PERIODS + 1.5) * 160e-9
-    _, wave_file = run(setup, name, top_body(trim, code), temp, vdd, f"{stop:.4e}", ["v(clk_out)"], "0.5n")
+    body = top_body(trim, code, bias=bias)
+    _, wave_file = run(setup, name, body, temp, vdd, f"{stop:.4e}", ["v(clk_out)"], "0.5n")
     try:
         times, clock = read_waveform(wave_file)
         return clock_figures(times, clock, vdd / 2, PERIODS, SETTLE).frequency_hz
@@ -18,14 +19,14 @@ def oscillator(setup, name, trim, code, temp, vdd):
         raise SimulationError(f"{wave_file}: {error}") from None
 
 
-def sensor(setup, name, temp, vdd, span=0.6e-6):
+def sensor(setup, name, temp, vdd, bias=10e-6, span=0.6e-6):
     """Ring frequency (Hz) of the sensing path alone, with the bias mirror
     that feeds its stack, after the regulator has settled."""
     body = "\n".join([
         "v_vdds vdds_source 0 {vsupply}",
         "r_vdds vdds_source vdds 0.5",
         "v_reference reference 0 {vsupply}",
-        "i_bias reference ibias 10u",
+        f"i_bias reference ibias {bias:.5e}",
         "r_bias reference ibias 50meg",
         logic_sources({"en": 1, "ring_en": 1}),
         "x_bias vdds vdds 0 ibias en ring_en ia ib pbias pcasc istack bias_mirror",

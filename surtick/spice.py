@@ -74,6 +74,7 @@ def run(setup, name, body, temp, vdd, stop, waves, step="0.1n", extra=""):
         f"tran {step} {stop}\n"
         f"{extra}\n"
         f"wrdata {wave_file} {' '.join(waves)}\n"
+        "rusage time\n"
         ".endc\n"
         ".end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -96,7 +97,7 @@ def run(setup, name, body, temp, vdd, stop, waves, step="0.1n", extra=""):
     return figures, wave_file
 
 
-def top_body(trim, code, ring_on=False, en_at=20e-9, en_drop=None, en_back=None):
+def top_body(trim, code, ring_on=False, en_at=20e-9, en_drop=None, en_back=None, bias=10e-6):
     """The analog top with its bench drive: supplies through 0.5 ohm, the bias
     current with 50 Mohm of source resistance, logic pins through 1 kohm, and
     the clock and ring outputs loaded as in the SoC."""
@@ -114,7 +115,7 @@ def top_body(trim, code, ring_on=False, en_at=20e-9, en_drop=None, en_back=None)
         "v_vdds vdds_source 0 {vsupply}",
         "r_vdds vdds_source vdds 0.5",
         "v_reference reference 0 {vsupply}",
-        "i_bias reference ibias 10u",
+        f"i_bias reference ibias {bias:.5e}",
         "r_bias reference ibias 50meg",
         f"v_en en_drive 0 pwl({pwl})",
         "r_en en_drive en 1k",

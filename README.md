@@ -39,7 +39,66 @@ It then latches the code, raises done and powers the sensor down.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated
+in ngspice with the kit's models by `signoff sim signoff/surtick.toml BENCH
+--corner CORNER`, the same benches that `signoff run` runs. The corners are
+tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.62 V, -20 C) and
+ff_hot (ff devices, low R and C, 1.98 V, 85 C). Rows marked as extracted in
+the specification are still judged on the schematic.
+
+| row (bench) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| trim accuracy, % (trim) | ±0.5 | +0.107 (trim 114) | +0.062 (trim 57) | +0.123 (trim 205) |
+| drift over -20 to 85 C after calibration, % (cal) | 1.0 | 0.443 | 0.376 | 0.352 |
+| the same with ibias ±5% over temperature, % (cal) | 1.0 | 0.719 | 0.474 | 0.807 |
+| drift over 1.62 to 1.98 V after calibration, % (cal) | 0.75 | 0.274 | 0.126 | 0.279 |
+| raw drift at -20 / 85 C, % (cal) | | +1.44 / -2.07 | +1.41 / -2.03 | +1.42 / -1.74 |
+| best slope at the corner, LSB (cal) | | 52.25 | 62.5 | 50 |
+| frequency sigma/mean, 30 mismatch samples, % (osc) | 1.5 | 0.886 | | |
+| supply current, calibration off, uA (osc) | 100 | 48.9 | | |
+| first full period after en, worst of -20 and 85 C, us (startup) | 2.0 | 0.250 | 0.324 | 0.190 |
+| whole loop: frequency after calibration against 8 MHz, % (loop) | ±0.5 | +0.103 | | |
+| whole loop: done, ring stopped, clock runs on (loop) | 1 | 1 | 1 | 1 |
+| whole loop: RC periods from en_cal to done (loop) | 80 | 47 | 47 | 47 |
+| sensing path current after done, uA (loop) | 0.5 | | | 0.098 |
+| vreg change from 1.62 to 1.98 V, mV (regulator) | 5 | 3.30 | 4.30 | 2.68 |
+| model against transistors, % (cal) | 0.3 | not built | not built | not built |
+
+The stretch rows are met as well: 0.5% over temperature and 0.3% over supply
+at all three corners. The loop bench carries the typical trim (114) and the
+stored count of tt (251), so its frequency is judged at tt alone. The
+design slope is 52 LSB (0.203 codes per count), the minimax of the best
+slopes of the three corners. What is not built yet (the drawn core, the
+real-number model, the logic bench and flow, the error budget, the
+datasheet and the planted faults) is listed in `signoff/pending`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd | supply | 1.8 V (1.62 to 1.98 V), core |
+| vdds | supply | sensing path supply, joined to vdd in the SoC and kept as its own pin |
+| vss | ground | |
+| ibias | input | 10 uA into the pin from the SoC's reference; within 5% of its 27 C value from -20 to 85 C |
+| en | input | high runs the oscillator; low powers it down, discharges both sides and resets the controller |
+| en_cal | input | a rising edge, or a high level when en rises, starts one calibration; edges during a calibration are ignored |
+| trim[7:0] | input, static | coarse trim, also read by the controller |
+| slope[9:0] | input, static | signed slope in codes per count at the typical trim, 8 fraction bits; the design value is 52 |
+| count27[11:0] | input, static | ring count stored at 27 C |
+| clk_out | output | the clock, 8.00 MHz after trim |
+| code[5:0] | output | fine code in use |
+| done | output | set when the code is latched; cleared by the next calibration or by en low |
+
+## Tester procedure
+
+At 27 C and 1.8 V with the fine code at 32, the trim that puts the clock
+nearest 8.00 MHz is found by secant steps on the period and stored. The
+stored count is then found at the design slope: the controller calibrates
+with a first estimate on count27, the estimate moves against the code's
+offset from 32 (by the slope's sign) until the code reads 32, both edges of
+the band of estimates that read 32 are found, and their midpoint is stored.
+`surtick/tester.py` holds both searches, and the trim and cal benches use
+them.
 
 ## Tools
 
