@@ -40,15 +40,16 @@ It then latches the code, raises done and powers the sensor down.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated
-in ngspice with the kit's models by `signoff sim signoff/surtick.toml BENCH
---corner CORNER`, the same benches that `signoff run` runs. The corners are
+in ngspice with the kit's models by `signoff run signoff/surtick.toml` in a
+clean clone through `.ci/run` (verdict SIGNOFF OPEN, every failure on the
+list of open items). The corners are
 tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.62 V, -20 C) and
 ff_hot (ff devices, low R and C, 1.98 V, 85 C). Rows marked as extracted in
 the specification are still judged on the schematic.
 
 | row (bench) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim accuracy, % (trim) | ±0.5 | +0.107 (trim 114) | +0.062 (trim 57) | +0.123 (trim 205) |
+| trim accuracy, % (trim) | ±0.5 | +0.107 (trim 114) | +0.062 (trim 57) | +0.126 (trim 205) |
 | drift over -20 to 85 C after calibration, % (cal) | 1.0 | 0.443 | 0.376 | 0.352 |
 | the same with ibias ±5% over temperature, % (cal) | 1.0 | 0.719 | 0.474 | 0.807 |
 | drift over 1.62 to 1.98 V after calibration, % (cal) | 0.75 | 0.274 | 0.126 | 0.279 |
@@ -72,6 +73,11 @@ slopes of the three corners. What is not built yet (the drawn core, the
 real-number model, the logic bench and flow, the error budget, the
 datasheet and the planted faults) is listed in `signoff/pending`.
 
+That run took 41 minutes of wall time on 8 cores, against an aim of 30. By
+ngspice's own count the cal bench took 162 CPU-minutes (58 at ff_hot, its
+longest point), the osc bench 73, the loop bench 47 (16.7 at ss_cold, its
+longest run) and the startup bench 33.
+
 ## Ports
 
 | port | direction | description |
@@ -79,7 +85,7 @@ datasheet and the planted faults) is listed in `signoff/pending`.
 | vdd | supply | 1.8 V (1.62 to 1.98 V), core |
 | vdds | supply | sensing path supply, joined to vdd in the SoC and kept as its own pin |
 | vss | ground | |
-| ibias | input | 10 uA into the pin from the SoC's reference; within 5% of its 27 C value from -20 to 85 C |
+| ibias | input | 10 uA into the pin from the SoC's reference; within 5% of its 27 C value from -20 to 85 C. It still flows into the input diode while en is low, so the SoC turns its reference off to save it |
 | en | input | high runs the oscillator; low powers it down, discharges both sides and resets the controller |
 | en_cal | input | a rising edge, or a high level when en rises, starts one calibration; edges during a calibration are ignored |
 | trim[7:0] | input, static | coarse trim, also read by the controller |
