@@ -1,4 +1,8 @@
-"""CPU time of each bench in the last sign-off run, from ngspice's own count."""
+"""Simulation time of each bench in the last sign-off run.
+
+ngspice's "Total analysis time" is the wall clock of each analysis, so it
+grows when runs share cores; .ci/run prints the CPU time of the whole run.
+"""
 
 import re
 import sys
@@ -18,4 +22,5 @@ for (bench, point), seconds in totals.items():
     per_bench[bench] += seconds
 for bench, seconds in sorted(per_bench.items(), key=lambda item: -item[1]):
     longest = max((value, point) for (name, point), value in totals.items() if name == bench)
-    print(f"ci: bench {bench}: {seconds / 60:.1f} CPU-minutes in all, longest point {longest[1]} {longest[0] / 60:.1f}")
+    print(f"ci: bench {bench}: {seconds / 60:.1f} minutes of ngspice analysis time in all, "
+          f"longest point {longest[1]} {longest[0] / 60:.1f}")

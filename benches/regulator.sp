@@ -39,6 +39,7 @@ set num_threads=1
 tran 0.2n 1.6u
 meas tran low_mean avg v(vreg_low) from=0.8u to=1.6u
 meas tran high_mean avg v(vreg_high) from=0.8u to=1.6u
+* half of 1.62 and 1.98 V, as the row runs at vdd = 1.8
 meas tran low_cycles trig v(ring_clk_low) val=0.81 rise=20 targ v(ring_clk_low) val=0.81 rise=60
 meas tran high_cycles trig v(ring_clk_high) val=0.99 rise=20 targ v(ring_clk_high) val=0.99 rise=60
 let vreg_low_mv = low_mean * 1000

@@ -179,6 +179,7 @@ Loop run time
    the ring's edges hold every device of the loop to small steps. The loop
    now runs at a 0.5 ns step, which moves the ring frequency by a few
    tenths of a percent (about one count), and en_cal rises at 0.6 us so that
-   the slowest corner shows 8 periods after done within 10.5 us. It still
-   takes 16 to 17 CPU-minutes a corner by ngspice's count, against the 4
-   that the plan allows, and this is listed as open.
+   the slowest corner shows 8 periods after done within 10.5 us. Its
+   analysis still took 16 to 17 minutes a corner in the clean-clone run,
+   with runs sharing cores, against the 4 CPU-minutes that the plan allows,
+   and this is listed as open.

@@ -19,12 +19,11 @@ from typing import NamedTuple
 from .clock import oscillator, sensor
 from .design import DESIGN_SLOPE, controller_code, rtl_parameter
 from .measure import worst_deviation_pct
-from .spice import Setup, SimulationError
+from .spice import BIAS, Setup, SimulationError
 from .tester import SearchError, count_search
 from .trim import search
 
 WORKERS = 3
-BIAS = 10e-6
 BIAS_CHANGE = 0.05
 
 

@@ -1,17 +1,17 @@
 """Oscillator and sensor runs for the command benches, measured with surtick.measure."""
 
 from .measure import MeasureError, clock_figures, crossings, read_waveform
-from .spice import SimulationError, logic_sources, run, top_body
+from .spice import BIAS, SimulationError, bench_drive, logic_sources, run, top_body
 
 SETTLE = 1.2e-6
 PERIODS = 4
 
 
-def oscillator(setup, name, trim, code, temp, vdd, bias=10e-6):
+def oscillator(setup, name, trim, code, temp, vdd, bias=BIAS):
     """Frequency (Hz) of clk_out over the last 4 periods after 1.2 us, ring off."""
     stop = SETTLE + (PERIODS + 1.5) * 160e-9
     body = top_body(trim, code, bias=bias)
-    _, wave_file = run(setup, name, body, temp, vdd, f"{stop:.4e}", ["v(clk_out)"], "0.5n")
+    wave_file = run(setup, name, body, temp, vdd, f"{stop:.4e}", ["v(clk_out)"], "0.5n")
     try:
         times, clock = read_waveform(wave_file)
         return clock_figures(times, clock, vdd / 2, PERIODS, SETTLE).frequency_hz
@@ -19,17 +19,13 @@ def oscillator(setup, name, trim, code, temp, vdd, bias=10e-6):
         raise SimulationError(f"{wave_file}: {error}") from None
 
 
-def sensor(setup, name, temp, vdd, bias=10e-6, span=0.6e-6):
+def sensor(setup, name, temp, vdd, bias=BIAS, span=0.6e-6):
     """Ring frequency (Hz) of the sensing path alone, with the bias mirror
     that feeds its stack, after the regulator has settled."""
     body = "\n".join([
-        "v_vdds vdds_source 0 {vsupply}",
-        "r_vdds vdds_source vdds 0.5",
-        "v_reference reference 0 {vsupply}",
-        f"i_bias reference ibias {bias:.5e}",
-        "r_bias reference ibias 50meg",
+        bench_drive(bias),
         logic_sources({"en": 1, "ring_en": 1}),
-        "x_bias vdds vdds 0 ibias en ring_en ia ib pbias pcasc istack bias_mirror",
+        "x_bias vdd vdds 0 ibias en ring_en ia ib pbias pcasc istack bias_mirror",
         "x_regulator vdds 0 istack ring_en vreg sense_regulator",
         "x_ring vdds 0 vreg ring_en ring_clk sense_ring",
         "* oscillator currents into 29.5 kohm, the ring into the counter's input",
@@ -38,7 +34,7 @@ def sensor(setup, name, temp, vdd, bias=10e-6, span=0.6e-6):
         "x_ring_load ring_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1",
     ])
     start = 0.4e-6
-    _, wave_file = run(setup, name, body, temp, vdd, f"{start + span:.4e}", ["v(ring_clk)"], "0.2n")
+    wave_file = run(setup, name, body, temp, vdd, f"{start + span:.4e}", ["v(ring_clk)"], "0.2n")
     try:
         times, ring = read_waveform(wave_file)
         rises = [time for time in crossings(times, ring, vdd / 2, True) if time >= start]

@@ -3,12 +3,12 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "build" / "xschem" / "surtick_analog.spice"
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+BIAS = 10e-6
 FATAL = re.compile(r"error|timestep too small|singular matrix|simulation interrupted|aborted", re.I)
 
 
@@ -26,7 +26,6 @@ class Setup:
     corner: str
     vdd: float
     temp: float
-    runs: list = field(default_factory=list)
 
     @classmethod
     def from_environment(cls):
@@ -51,8 +50,8 @@ def logic_sources(levels, supply="vsupply"):
     return "\n".join(lines)
 
 
-def run(setup, name, body, temp, vdd, stop, waves, step="0.1n", extra=""):
-    """One transient of the analog top. Returns {figure: value} and the wrdata path.
+def run(setup, name, body, temp, vdd, stop, waves, step):
+    """One transient of the analog top. Returns the path of its wrdata file.
 
     The header's .temp is overridden here, and the supply is the deck's own
     vsupply, so the log is checked for the temperature that was asked.
@@ -72,7 +71,6 @@ def run(setup, name, body, temp, vdd, stop, waves, step="0.1n", extra=""):
         ".control\n"
         "set num_threads=1\n"
         f"tran {step} {stop}\n"
-        f"{extra}\n"
         f"wrdata {wave_file} {' '.join(waves)}\n"
         "rusage time\n"
         ".endc\n"
@@ -80,7 +78,6 @@ def run(setup, name, body, temp, vdd, stop, waves, step="0.1n", extra=""):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    setup.runs.append(name)
     bad = [line for line in log.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
     if done.returncode or bad:
         raise SimulationError(f"{folder}/run.log: {bad[0] if bad else 'ngspice exit ' + str(done.returncode)}")
@@ -89,26 +86,11 @@ def run(setup, name, body, temp, vdd, stop, waves, step="0.1n", extra=""):
         raise SimulationError(f"{folder}/run.log: ran at {sorted(temps)} C, {temp} C asked")
     if not wave_file.is_file():
         raise SimulationError(f"{folder}: ngspice wrote no waveform")
-    figures = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match:
-            figures[match[1].lower()] = float(match[2])
-    return figures, wave_file
+    return wave_file
 
 
-def top_body(trim, code, ring_on=False, en_at=20e-9, en_drop=None, en_back=None, bias=10e-6):
-    """The analog top with its bench drive: supplies through 0.5 ohm, the bias
-    current with 50 Mohm of source resistance, logic pins through 1 kohm, and
-    the clock and ring outputs loaded as in the SoC."""
-    edge = 1e-9
-    points = [(0, 0), (en_at, 0), (en_at + edge, 1)]
-    if en_drop is not None:
-        points += [(en_drop, 1), (en_drop + edge, 0), (en_back, 0), (en_back + edge, 1)]
-    pwl = " ".join(f"{time:.4e} {{vsupply*{level}}}" for time, level in points)
-    levels = bits(trim, 8, "trim") | bits(code, 6, "code") | {"ring_en": int(ring_on)}
-    ports = " ".join(["vdd vdds 0 ibias en ring_en"] + [f"trim{index}" for index in range(8)]
-                     + [f"code{index}" for index in range(6)] + ["clk_out ring_clk"])
+def bench_drive(bias):
+    """Supplies through 0.5 ohm and the bias current with 50 Mohm of source resistance."""
     return "\n".join([
         "v_vdd vdd_source 0 {vsupply}",
         "r_vdd vdd_source vdd 0.5",
@@ -117,6 +99,22 @@ def top_body(trim, code, ring_on=False, en_at=20e-9, en_drop=None, en_back=None,
         "v_reference reference 0 {vsupply}",
         f"i_bias reference ibias {bias:.5e}",
         "r_bias reference ibias 50meg",
+    ])
+
+
+def top_body(trim, code, en_at=20e-9, en_drop=None, en_back=None, bias=BIAS):
+    """The analog top with its bench drive, logic pins through 1 kohm, the ring
+    off, and the clock and ring outputs loaded as in the SoC."""
+    edge = 1e-9
+    points = [(0, 0), (en_at, 0), (en_at + edge, 1)]
+    if en_drop is not None:
+        points += [(en_drop, 1), (en_drop + edge, 0), (en_back, 0), (en_back + edge, 1)]
+    pwl = " ".join(f"{time:.4e} {{vsupply*{level}}}" for time, level in points)
+    levels = bits(trim, 8, "trim") | bits(code, 6, "code") | {"ring_en": 0}
+    ports = " ".join(["vdd vdds 0 ibias en ring_en"] + [f"trim{index}" for index in range(8)]
+                     + [f"code{index}" for index in range(6)] + ["clk_out ring_clk"])
+    return "\n".join([
+        bench_drive(bias),
         f"v_en en_drive 0 pwl({pwl})",
         "r_en en_drive en 1k",
         logic_sources(levels),

@@ -29,7 +29,7 @@ def main():
         level = setup.vdd / 2
         edge = 0.5e-9
 
-        _, waves = run(setup, "power_up", top_body(trim, 32, en_at=EN_AT), setup.temp, setup.vdd, f"{RUN:.3e}",
+        waves = run(setup, "power_up", top_body(trim, 32, en_at=EN_AT), setup.temp, setup.vdd, f"{RUN:.3e}",
                        ["v(clk_out)"], "0.5n")
         power_up, times, clock = first_period(waves, level, EN_AT + edge)
 
@@ -43,7 +43,7 @@ def main():
         drop = start + 0.9 * (end - start)
         back = drop + OFF_TIME
         body = top_body(trim, 32, en_at=EN_AT, en_drop=drop, en_back=back)
-        _, waves = run(setup, "re_enable", body, setup.temp, setup.vdd, f"{back + RUN:.3e}", ["v(clk_out)"], "0.5n")
+        waves = run(setup, "re_enable", body, setup.temp, setup.vdd, f"{back + RUN:.3e}", ["v(clk_out)"], "0.5n")
         again, _, _ = first_period(waves, level, back + edge)
     except (SimulationError, MeasureError) as error:
         print(f"startup bench failed: {error}", file=sys.stderr)

@@ -73,10 +73,12 @@ slopes of the three corners. What is not built yet (the drawn core, the
 real-number model, the logic bench and flow, the error budget, the
 datasheet and the planted faults) is listed in `signoff/pending`.
 
-That run took 41 minutes of wall time on 8 cores, against an aim of 30. By
-ngspice's own count the cal bench took 162 CPU-minutes (58 at ff_hot, its
-longest point), the osc bench 73, the loop bench 47 (16.7 at ss_cold, its
-longest run) and the startup bench 33.
+That run took 41 minutes of wall time on 8 cores, against an aim of 30.
+ngspice's analysis time, which is the wall clock of each run and grows when
+runs share cores, came to 162 minutes for the cal bench (58 at ff_hot, its
+longest point), 73 for the osc bench, 47 for the loop bench (16.7 at
+ss_cold, its longest run) and 33 for the startup bench. `.ci/run` also
+prints the CPU time of the whole run.
 
 ## Ports
 
