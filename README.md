@@ -73,12 +73,12 @@ slopes of the three corners. What is not built yet (the drawn core, the
 real-number model, the logic bench and flow, the error budget, the
 datasheet and the planted faults) is listed in `signoff/pending`.
 
-That run took 41 minutes of wall time on 8 cores, against an aim of 30.
-ngspice's analysis time, which is the wall clock of each run and grows when
-runs share cores, came to 162 minutes for the cal bench (58 at ff_hot, its
-longest point), 73 for the osc bench, 47 for the loop bench (16.7 at
-ss_cold, its longest run) and 33 for the startup bench. `.ci/run` also
-prints the CPU time of the whole run.
+That run took 42 minutes of wall time on 8 cores, against an aim of 30, and
+254 CPU-minutes for the build, the tests and the sign-off together, as
+`.ci/run` prints them. ngspice's analysis time, which is the wall clock of
+each run and grows when runs share cores, came to 169 minutes for the cal
+bench (60 at ff_hot, its longest point), 78 for the osc bench, 47 for the
+loop bench (16.9 at ss_cold, its longest run) and 32 for the startup bench.
 
 ## Ports
 
