@@ -1,10 +1,12 @@
 BUILD := build
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/surtick_pkg.sv rtl/surtick_code.sv rtl/surtick_ctrl.sv
+DRAWN := rc_core bias_mirror comparator
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl test signoff clean
+.PHONY: all netlist rtl layout test signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(BUILD)/xschem/surtick_analog.spice
 
@@ -14,6 +16,15 @@ $(BUILD)/xschem/surtick_analog.spice: xschem/surtick_analog.sch $(wildcard xsche
 	rm -f $@
 	cd xschem && xschem --rcfile xschemrc $(XSCHEM_FLAGS) -o ../$(@D) surtick_analog.sch
 	grep -q '^\.subckt surtick_analog ' $@
+
+# each script draws its cell in the current folder and writes CELL.gds there
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 || (tail -20 $*.log; exit 1)
+	test -s $@
 
 rtl: $(BUILD)/rtl/surtick_ctrl.vvp $(BUILD)/rtl/code_eval.vvp
 

@@ -56,11 +56,12 @@ xcb4 ib pcasc xb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xca5 ia pcasc xa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb5 ib pcasc xb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* istack, gated by en and ring_en
+* istack, cascoded so the sensor's count holds over supply, gated by en and ring_en
 * the switches sit at the drain because a few mV at the source of this
 * weak-inversion device would cost several percent of its current
 xms xs1 pbias vdds vdds sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xse xs2 enb xs1 vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs xs1c pcasc xs1 vdds sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xse xs2 enb xs1c vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr istack ring_enb xs2 vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up boost

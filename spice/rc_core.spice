@@ -1,68 +1,23 @@
 .subckt rc_core vdd vss na nb phi1 phi2 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 code0 code1 code2 code3 code4 code5
 
-* resistor, 29.5 kohm at typical and 27 c
-* short res_high_po segments keep the zero-tc heads at about 54% of the value, and res_generic_po
-* (+892 ppm/k) only trims the total
-xrh1 rtop r1 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh4 r3 r4 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh5 r4 r5 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh6 r5 r6 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh7 r6 r7 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh8 r7 r8 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh9 r8 r9 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh10 r9 r10 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh11 r10 r11 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh12 r11 r12 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh13 r12 r13 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh14 r13 r14 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh15 r14 r15 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh16 r15 r16 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh17 r16 r17 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh18 r17 r18 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh19 r18 r19 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh20 r19 r20 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh21 r20 r21 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh22 r21 r22 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh23 r22 r23 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh24 r23 r24 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh25 r24 r25 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh26 r25 r26 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh27 r26 r27 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh28 r27 r28 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh29 r28 r29 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh30 r29 r30 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh31 r30 r31 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh32 r31 r32 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh33 r32 r33 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh34 r33 r34 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh35 r34 r35 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh36 r35 r36 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh37 r36 r37 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrh38 r37 r38 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
-xrg r38 vss sky130_fd_pr__res_generic_po w=1 l=11.2
+* resistor, 29.4 kohm at typical and 27 c
+* long segments keep the heads at 4% of r, because the two kit model sets disagree on their tc
+xrh1 rtop r1 vss sky130_fd_pr__res_high_po w=0.69 l=19.5
+xrh2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=19.5
+xrh3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=19.5
+xrg r3 vss sky130_fd_pr__res_generic_po w=1 l=6
 
 * chopper switches
-* at each swap the latch opens both switches of the old phase and closes the new ones after the
-* non-overlap gap. a node left without r floats and its mirror current charges the node parasitic,
-* which the side then shares, so the ramp counts from the moment r leaves and node parasitics drop
-* out of the period. the drop across a side switch at the crossing (same 10 uA) partly cancels
-* the drop of the r switch in series with r
 xmra na phi1 rtop vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58  $ drop under 0.2% of vref at ss, 85 c, 1.62 v
 xmrb nb phi2 rtop vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
 xms1 nb phi1 side1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xms2 na phi2 side2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * charge compensation
-* an r switch leaves its channel and overlap charge mostly on na (nb) when r leaves the node. the
-* dummy there takes it back when the other phase merges the node with its side; gating it by the
-* other phase rather than an inverted copy keeps the small node from being kicked in the gap.
-* 18 um instead of half of 26 um was set by simulation for the least period change with supply
+* the r switch leaves most of its charge on na (nb), so its dummy is 0.7 of it, not half,
+* and runs on the other phase so that the node is not kicked in the non-overlap gap
 xmda na phi2 na vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmdb nb phi1 nb vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* a side dummy turns off one inverter after its side switch closes and takes back all of that
-* switch charge from the merged node. it turns on again while the side waits for its reset
 xmd1 side1 phi1_n side1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmd2 side2 phi2_n side2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmphi1in phi1_n phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -70,9 +25,7 @@ xmphi1ip phi1_n phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xmphi2in phi2_n phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmphi2ip phi2_n phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* side reset
-* a side is reset in the other phase only, so its reset opens two gate delays after that phase
-* falls, inside the non-overlap gap. minimum width keeps the charge it leaves on the side small
+* side reset, opened inside the non-overlap gap
 xmr1 side1 rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmr2 side2 rst2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmo1n1 rst1_n phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,8 +42,8 @@ xmrst2n rst2 rst2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xmrst2p rst2 rst2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * release delay
-* hold follows en low at once but falls 4 to 13 ns after en rises, once the bias has started, so a
-* start always begins from discharged sides with na above nb and the comparator untripped
+* hold falls 4 to 13 ns after en rises, once the bias runs, so every start begins from
+* discharged sides with the comparator untripped
 xmenn en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdlyn release en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -100,7 +53,6 @@ xmholdn hold release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xmholdp hold release vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit drivers, shared by both sides
-* trim and code pins see one small gate each
 xmt0an trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt0ap trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmt0bn trim0_on trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -159,73 +111,72 @@ xmc5bn code5_on code5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmc5bp code5_on code5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * side 1
-* every capacitor is the 1.43 x 1.43 unit (4.99 fF at typical), so the fine step keeps its share
-* of c when the mim edge term moves between corners. bank bits switch their bottom plate to vss
-* through a switch whose width follows the bit, so off-state junctions scale with the bit and the
-* coarse bank stays monotonic
-xcf1 side1 vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=112 mult=112
+* every capacitor is the 1.43 um unit (4.99 ff), so the fine step keeps its share of c when the
+* mim edge term moves. the bottom plate (metal3) carries the side and its substrate parasitic, and
+* each bit switches its top plate, whose residue is the switch junction, scaled with the bit
+xcf1 vss side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=112 mult=112
 * fine bank
-xcc1f0 side1 side1f0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xcc1f0 side1f0 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
 xms1f0 side1f0 code0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc1f1 side1 side1f1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xcc1f1 side1f1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
 xms1f1 side1f1 code1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc1f2 side1 side1f2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xcc1f2 side1f2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
 xms1f2 side1f2 code2_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcc1f3 side1 side1f3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xcc1f3 side1f3 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
 xms1f3 side1f3 code3_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcc1f4 side1 side1f4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
+xcc1f4 side1f4 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
 xms1f4 side1f4 code4_on vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcc1f5 side1 side1f5 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
+xcc1f5 side1f5 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
 xms1f5 side1f5 code5_on vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 * coarse bank, two units per lsb
-xcc1c0 side1 side1c0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xcc1c0 side1c0 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
 xms1c0 side1c0 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc1c1 side1 side1c1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xcc1c1 side1c1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
 xms1c1 side1c1 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcc1c2 side1 side1c2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xcc1c2 side1c2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
 xms1c2 side1c2 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcc1c3 side1 side1c3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
+xcc1c3 side1c3 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
 xms1c3 side1c3 trim3_on vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcc1c4 side1 side1c4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
+xcc1c4 side1c4 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
 xms1c4 side1c4 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xcc1c5 side1 side1c5 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=64 mult=64
+xcc1c5 side1c5 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=64 mult=64
 xms1c5 side1c5 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xcc1c6 side1 side1c6 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=128 mult=128
+xcc1c6 side1c6 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=128 mult=128
 xms1c6 side1c6 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xcc1c7 side1 side1c7 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=256 mult=256
+xcc1c7 side1c7 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=256 mult=256
 xms1c7 side1c7 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 ad=15.5904 as=15.5904 pd=108.1 ps=108.1
 
 * side 2
-xcf2 side2 vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=112 mult=112
+xcf2 vss side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=112 mult=112
 * fine bank
-xcc2f0 side2 side2f0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xcc2f0 side2f0 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
 xms2f0 side2f0 code0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc2f1 side2 side2f1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xcc2f1 side2f1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
 xms2f1 side2f1 code1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc2f2 side2 side2f2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xcc2f2 side2f2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
 xms2f2 side2f2 code2_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcc2f3 side2 side2f3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xcc2f3 side2f3 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
 xms2f3 side2f3 code3_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcc2f4 side2 side2f4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
+xcc2f4 side2f4 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
 xms2f4 side2f4 code4_on vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcc2f5 side2 side2f5 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
+xcc2f5 side2f5 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
 xms2f5 side2f5 code5_on vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 * coarse bank, two units per lsb
-xcc2c0 side2 side2c0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xcc2c0 side2c0 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
 xms2c0 side2c0 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc2c1 side2 side2c1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xcc2c1 side2c1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
 xms2c1 side2c1 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcc2c2 side2 side2c2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xcc2c2 side2c2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
 xms2c2 side2c2 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcc2c3 side2 side2c3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
+xcc2c3 side2c3 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
 xms2c3 side2c3 trim3_on vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcc2c4 side2 side2c4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
+xcc2c4 side2c4 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
 xms2c4 side2c4 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xcc2c5 side2 side2c5 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=64 mult=64
+xcc2c5 side2c5 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=64 mult=64
 xms2c5 side2c5 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xcc2c6 side2 side2c6 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=128 mult=128
+xcc2c6 side2c6 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=128 mult=128
 xms2c6 side2c6 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xcc2c7 side2 side2c7 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=256 mult=256
+xcc2c7 side2c7 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=256 mult=256
 xms2c7 side2c7 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 ad=15.5904 as=15.5904 pd=108.1 ps=108.1
 
 * estimated wire load
