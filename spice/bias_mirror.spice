@@ -27,10 +27,18 @@ xnk nk ibias ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 xnsw pcasc enp nk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference branch, 2 uA
-* the drop across rcasc (about 0.48 V) sets 0.45 to 0.5 V across each mirror unit
+* the drop across rcasc (about 0.49 V) leaves 0.38 to 0.45 V across each mirror unit
 xmr xr pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcr pbias pcasc xr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrcasc pbias pcasc vss sky130_fd_pr__res_high_po w=0.35 l=240
+* rcasc in the straight segments of the layout; their extra heads add about 3%
+xrcasc1 pbias rc1 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrcasc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrcasc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrcasc4 rc3 rc4 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrcasc5 rc4 rc5 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrcasc6 rc5 rc6 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrcasc7 rc6 rc7 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrcasc8 rc7 pcasc vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * ia and ib mirrors, drawn a b a b a b a b a b
 xma1 xa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,7 +75,13 @@ xsr istack ring_enb xs2 vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * start-up boost
 * for about 70 ns after en rises, four extra units join the reference and an
 * 8 uA sink pulls pbias, so pbias settles at five times the loop bandwidth
-xrd enp edly vss sky130_fd_pr__res_high_po w=0.35 l=195
+* rd in the straight segments of the layout
+xrd1 enp rd1 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
+xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
+xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
+xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
+xrd6 rd5 edly vss sky130_fd_pr__res_high_po w=0.35 l=32.5
 xcd edly vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xedz edly enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xedi1 edlyb edly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -96,9 +110,5 @@ xsy pbias boost ny vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * off state
 xpu pbias enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire load
-xwpb pbias vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xwpc pcasc vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 .ends

@@ -11,10 +11,13 @@ xmt7 cs pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.5
 
 * input pair, inp on the output side because two inverters follow
 * l=0.75 keeps the pair saturated above the lvt mirror at ff and 85 C
-xinn1 d1 inn cs cs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp1 d2 inp cs cs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp2 d2 inp cs cs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn2 d1 inn cs cs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the pair shares the block's one n-well, so its body is on vdd; the dummies at the row ends are off
+xdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn1 d1 inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp1 d2 inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp2 d2 inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn2 d1 inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror load
 xml1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,7 +25,11 @@ xml2 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.5
 
 * about 110 kohm across the load sets the first-stage gain near 5, so d2 stays
 * within a few tens of mV of d1 and recovers fast; no current flows at balance
-xrk d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=120
+* folded into four segments; the body is shortened to 4 x 29.27 um to pay for the extra heads
+xrk1 d1 rk1 vss sky130_fd_pr__res_high_po w=0.35 l=29.27
+xrk2 rk1 rk2 vss sky130_fd_pr__res_high_po w=0.35 l=29.27
+xrk3 rk2 rk3 vss sky130_fd_pr__res_high_po w=0.35 l=29.27
+xrk4 rk3 d2 vss sky130_fd_pr__res_high_po w=0.35 l=29.27
 
 * second stage, 8 uA
 * xms runs at the load's current density, which puts the trip at balance; the
@@ -45,12 +52,5 @@ xop2 out xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.
 xeni1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xeni2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire load
-xwcs cs vss sky130_fd_pr__cap_mim_m3_1 w=0.56 l=0.56
-xwd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=0.56 l=0.56
-xwd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=0.56 l=0.56
-xwx x vss sky130_fd_pr__cap_mim_m3_1 w=0.56 l=0.56
-xwxb xb vss sky130_fd_pr__cap_mim_m3_1 w=0.56 l=0.56
 
 .ends

@@ -110,78 +110,346 @@ xmc5ap code5_n code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xmc5bn code5_on code5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc5bp code5_on code5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* side 1
+* capacitor sides
 * every capacitor is the 1.43 um unit (4.99 ff), so the fine step keeps its share of c when the
-* mim edge term moves. the bottom plate (metal3) carries the side and its substrate parasitic, and
-* each bit switches its top plate, whose residue is the switch junction, scaled with the bit
+* mim edge term moves. the bottom plate (metal3) carries the side and its substrate parasitic,
+* and each bit switches its top plate.
+* a bit is split into runs of 8, 4, 2 or 1 units, one run to a column of the common-centroid
+* array, each with its own switch of 0.21 um a unit (0.42 at least) at the foot of its column,
+* so that no wire joins a bit's switched plates and the residue follows the bit. c0 and f1 are
+* single units on opposite halves of the array, so their switches total 0.84
+* side 1
 xcf1 vss side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=112 mult=112
 * fine bank
-xcc1f0 side1f0 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
-xms1f0 side1f0 code0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc1f1 side1f1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
-xms1f1 side1f1 code1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc1f2 side1f2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
-xms1f2 side1f2 code2_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcc1f3 side1f3 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
-xms1f3 side1f3 code3_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcc1f4 side1f4 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
-xms1f4 side1f4 code4_on vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcc1f5 side1f5 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
-xms1f5 side1f5 code5_on vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xcc1f0_1 side1f0_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms1f0_1 side1f0_1 code0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1f1_1 side1f1_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms1f1_1 side1f1_1 code1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1f1_2 side1f1_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms1f1_2 side1f1_2 code1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1f2_1 side1f2_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xms1f2_1 side1f2_1 code2_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1f2_2 side1f2_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xms1f2_2 side1f2_2 code2_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1f3_1 side1f3_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xms1f3_1 side1f3_1 code3_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcc1f3_2 side1f3_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xms1f3_2 side1f3_2 code3_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcc1f4_1 side1f4_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1f4_1 side1f4_1 code4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1f4_2 side1f4_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1f4_2 side1f4_2 code4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1f5_1 side1f5_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1f5_1 side1f5_1 code5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1f5_2 side1f5_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1f5_2 side1f5_2 code5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1f5_3 side1f5_3 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1f5_3 side1f5_3 code5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1f5_4 side1f5_4 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1f5_4 side1f5_4 code5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * coarse bank, two units per lsb
-xcc1c0 side1c0 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
-xms1c0 side1c0 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc1c1 side1c1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
-xms1c1 side1c1 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcc1c2 side1c2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
-xms1c2 side1c2 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcc1c3 side1c3 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
-xms1c3 side1c3 trim3_on vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcc1c4 side1c4 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
-xms1c4 side1c4 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xcc1c5 side1c5 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=64 mult=64
-xms1c5 side1c5 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xcc1c6 side1c6 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=128 mult=128
-xms1c6 side1c6 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xcc1c7 side1c7 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=256 mult=256
-xms1c7 side1c7 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 ad=15.5904 as=15.5904 pd=108.1 ps=108.1
+xcc1c0_1 side1c0_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms1c0_1 side1c0_1 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1c0_2 side1c0_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms1c0_2 side1c0_2 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1c1_1 side1c1_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xms1c1_1 side1c1_1 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1c1_2 side1c1_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xms1c1_2 side1c1_2 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc1c2_1 side1c2_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xms1c2_1 side1c2_1 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcc1c2_2 side1c2_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xms1c2_2 side1c2_2 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcc1c3_1 side1c3_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c3_1 side1c3_1 trim3_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c3_2 side1c3_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c3_2 side1c3_2 trim3_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c4_1 side1c4_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c4_1 side1c4_1 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c4_2 side1c4_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c4_2 side1c4_2 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c4_3 side1c4_3 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c4_3 side1c4_3 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c4_4 side1c4_4 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c4_4 side1c4_4 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c5_1 side1c5_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c5_1 side1c5_1 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c5_2 side1c5_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c5_2 side1c5_2 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c5_3 side1c5_3 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c5_3 side1c5_3 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c5_4 side1c5_4 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c5_4 side1c5_4 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c5_5 side1c5_5 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c5_5 side1c5_5 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c5_6 side1c5_6 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c5_6 side1c5_6 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c5_7 side1c5_7 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c5_7 side1c5_7 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c5_8 side1c5_8 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c5_8 side1c5_8 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_1 side1c6_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_1 side1c6_1 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_2 side1c6_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_2 side1c6_2 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_3 side1c6_3 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_3 side1c6_3 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_4 side1c6_4 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_4 side1c6_4 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_5 side1c6_5 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_5 side1c6_5 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_6 side1c6_6 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_6 side1c6_6 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_7 side1c6_7 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_7 side1c6_7 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_8 side1c6_8 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_8 side1c6_8 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_9 side1c6_9 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_9 side1c6_9 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_10 side1c6_10 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_10 side1c6_10 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_11 side1c6_11 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_11 side1c6_11 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_12 side1c6_12 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_12 side1c6_12 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_13 side1c6_13 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_13 side1c6_13 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_14 side1c6_14 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_14 side1c6_14 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_15 side1c6_15 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_15 side1c6_15 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c6_16 side1c6_16 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c6_16 side1c6_16 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_1 side1c7_1 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_1 side1c7_1 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_2 side1c7_2 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_2 side1c7_2 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_3 side1c7_3 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_3 side1c7_3 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_4 side1c7_4 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_4 side1c7_4 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_5 side1c7_5 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_5 side1c7_5 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_6 side1c7_6 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_6 side1c7_6 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_7 side1c7_7 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_7 side1c7_7 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_8 side1c7_8 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_8 side1c7_8 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_9 side1c7_9 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_9 side1c7_9 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_10 side1c7_10 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_10 side1c7_10 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_11 side1c7_11 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_11 side1c7_11 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_12 side1c7_12 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_12 side1c7_12 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_13 side1c7_13 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_13 side1c7_13 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_14 side1c7_14 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_14 side1c7_14 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_15 side1c7_15 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_15 side1c7_15 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_16 side1c7_16 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_16 side1c7_16 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_17 side1c7_17 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_17 side1c7_17 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_18 side1c7_18 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_18 side1c7_18 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_19 side1c7_19 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_19 side1c7_19 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_20 side1c7_20 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_20 side1c7_20 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_21 side1c7_21 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_21 side1c7_21 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_22 side1c7_22 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_22 side1c7_22 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_23 side1c7_23 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_23 side1c7_23 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_24 side1c7_24 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_24 side1c7_24 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_25 side1c7_25 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_25 side1c7_25 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_26 side1c7_26 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_26 side1c7_26 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_27 side1c7_27 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_27 side1c7_27 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_28 side1c7_28 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_28 side1c7_28 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_29 side1c7_29 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_29 side1c7_29 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_30 side1c7_30 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_30 side1c7_30 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_31 side1c7_31 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_31 side1c7_31 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc1c7_32 side1c7_32 side1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms1c7_32 side1c7_32 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * side 2
 xcf2 vss side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=112 mult=112
 * fine bank
-xcc2f0 side2f0 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
-xms2f0 side2f0 code0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc2f1 side2f1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
-xms2f1 side2f1 code1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc2f2 side2f2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
-xms2f2 side2f2 code2_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcc2f3 side2f3 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
-xms2f3 side2f3 code3_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcc2f4 side2f4 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
-xms2f4 side2f4 code4_on vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcc2f5 side2f5 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
-xms2f5 side2f5 code5_on vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xcc2f0_1 side2f0_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms2f0_1 side2f0_1 code0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc2f1_1 side2f1_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms2f1_1 side2f1_1 code1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc2f1_2 side2f1_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms2f1_2 side2f1_2 code1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc2f2_1 side2f2_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xms2f2_1 side2f2_1 code2_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc2f2_2 side2f2_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xms2f2_2 side2f2_2 code2_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc2f3_1 side2f3_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xms2f3_1 side2f3_1 code3_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcc2f3_2 side2f3_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xms2f3_2 side2f3_2 code3_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcc2f4_1 side2f4_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2f4_1 side2f4_1 code4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2f4_2 side2f4_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2f4_2 side2f4_2 code4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2f5_1 side2f5_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2f5_1 side2f5_1 code5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2f5_2 side2f5_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2f5_2 side2f5_2 code5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2f5_3 side2f5_3 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2f5_3 side2f5_3 code5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2f5_4 side2f5_4 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2f5_4 side2f5_4 code5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * coarse bank, two units per lsb
-xcc2c0 side2c0 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
-xms2c0 side2c0 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc2c1 side2c1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
-xms2c1 side2c1 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcc2c2 side2c2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
-xms2c2 side2c2 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcc2c3 side2c3 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=16 mult=16
-xms2c3 side2c3 trim3_on vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xcc2c4 side2c4 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=32 mult=32
-xms2c4 side2c4 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xcc2c5 side2c5 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=64 mult=64
-xms2c5 side2c5 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
-xcc2c6 side2c6 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=128 mult=128
-xms2c6 side2c6 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34
-xcc2c7 side2c7 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=256 mult=256
-xms2c7 side2c7 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 ad=15.5904 as=15.5904 pd=108.1 ps=108.1
+xcc2c0_1 side2c0_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms2c0_1 side2c0_1 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc2c0_2 side2c0_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=1 mult=1
+xms2c0_2 side2c0_2 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc2c1_1 side2c1_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xms2c1_1 side2c1_1 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc2c1_2 side2c1_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=2 mult=2
+xms2c1_2 side2c1_2 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc2c2_1 side2c2_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xms2c2_1 side2c2_1 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcc2c2_2 side2c2_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=4 mult=4
+xms2c2_2 side2c2_2 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcc2c3_1 side2c3_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c3_1 side2c3_1 trim3_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c3_2 side2c3_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c3_2 side2c3_2 trim3_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c4_1 side2c4_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c4_1 side2c4_1 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c4_2 side2c4_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c4_2 side2c4_2 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c4_3 side2c4_3 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c4_3 side2c4_3 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c4_4 side2c4_4 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c4_4 side2c4_4 trim4_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c5_1 side2c5_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c5_1 side2c5_1 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c5_2 side2c5_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c5_2 side2c5_2 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c5_3 side2c5_3 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c5_3 side2c5_3 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c5_4 side2c5_4 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c5_4 side2c5_4 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c5_5 side2c5_5 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c5_5 side2c5_5 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c5_6 side2c5_6 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c5_6 side2c5_6 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c5_7 side2c5_7 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c5_7 side2c5_7 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c5_8 side2c5_8 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c5_8 side2c5_8 trim5_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_1 side2c6_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_1 side2c6_1 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_2 side2c6_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_2 side2c6_2 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_3 side2c6_3 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_3 side2c6_3 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_4 side2c6_4 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_4 side2c6_4 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_5 side2c6_5 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_5 side2c6_5 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_6 side2c6_6 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_6 side2c6_6 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_7 side2c6_7 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_7 side2c6_7 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_8 side2c6_8 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_8 side2c6_8 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_9 side2c6_9 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_9 side2c6_9 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_10 side2c6_10 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_10 side2c6_10 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_11 side2c6_11 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_11 side2c6_11 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_12 side2c6_12 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_12 side2c6_12 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_13 side2c6_13 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_13 side2c6_13 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_14 side2c6_14 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_14 side2c6_14 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_15 side2c6_15 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_15 side2c6_15 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c6_16 side2c6_16 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c6_16 side2c6_16 trim6_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_1 side2c7_1 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_1 side2c7_1 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_2 side2c7_2 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_2 side2c7_2 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_3 side2c7_3 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_3 side2c7_3 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_4 side2c7_4 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_4 side2c7_4 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_5 side2c7_5 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_5 side2c7_5 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_6 side2c7_6 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_6 side2c7_6 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_7 side2c7_7 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_7 side2c7_7 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_8 side2c7_8 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_8 side2c7_8 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_9 side2c7_9 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_9 side2c7_9 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_10 side2c7_10 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_10 side2c7_10 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_11 side2c7_11 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_11 side2c7_11 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_12 side2c7_12 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_12 side2c7_12 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_13 side2c7_13 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_13 side2c7_13 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_14 side2c7_14 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_14 side2c7_14 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_15 side2c7_15 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_15 side2c7_15 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_16 side2c7_16 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_16 side2c7_16 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_17 side2c7_17 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_17 side2c7_17 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_18 side2c7_18 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_18 side2c7_18 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_19 side2c7_19 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_19 side2c7_19 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_20 side2c7_20 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_20 side2c7_20 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_21 side2c7_21 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_21 side2c7_21 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_22 side2c7_22 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_22 side2c7_22 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_23 side2c7_23 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_23 side2c7_23 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_24 side2c7_24 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_24 side2c7_24 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_25 side2c7_25 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_25 side2c7_25 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_26 side2c7_26 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_26 side2c7_26 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_27 side2c7_27 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_27 side2c7_27 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_28 side2c7_28 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_28 side2c7_28 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_29 side2c7_29 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_29 side2c7_29 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_30 side2c7_30 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_30 side2c7_30 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_31 side2c7_31 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_31 side2c7_31 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcc2c7_32 side2c7_32 side2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 m=8 mult=8
+xms2c7_32 side2c7_32 trim7_on vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* estimated wire load
-xwna na vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-xwnb nb vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-xws1 side1 vss sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xws2 side2 vss sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 .ends
