@@ -4,7 +4,7 @@ RTL := rtl/surtick_pkg.sv rtl/surtick_code.sv rtl/surtick_ctrl.sv
 DRAWN := rc_core bias_mirror comparator
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl layout test signoff clean
+.PHONY: all netlist rtl layout pictures head-model crossings cal-crossings mismatch test signoff clean
 
 all: netlist rtl layout
 
@@ -25,6 +25,32 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 || (tail -20 $*.log; exit 1)
 	test -s $@
+
+# one small picture of each drawn block for the documents
+pictures: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+# design runs outside sign-off, each logged under build/
+head-model: all
+	python3 -m surtick.headmodel tt ss_cold | tee $(BUILD)/headmodel.txt
+
+CROSS := signoff sim benches/crossings.toml mirror comparator coarse regulator osc startup --samples 0
+
+crossings: all
+	-$(CROSS) --corner ff_hot --at temp=85 --at vdd=1.62 --out $(BUILD)/crossings/ff_hot_1v62
+	-$(CROSS) --corner ss_low_rc --at temp=-20,85 --out $(BUILD)/crossings/ss_low_rc
+	-$(CROSS) --corner ff_high_rc --at temp=-20,85 --out $(BUILD)/crossings/ff_high_rc
+	-$(CROSS) --corner ss_cold --at temp=85 --at vdd=1.62 --out $(BUILD)/crossings/ss_cold_85c
+	-$(CROSS) --corner ff_hot --at temp=-20 --at vdd=1.98 --out $(BUILD)/crossings/ff_hot_m20c
+
+cal-crossings: all
+	-signoff sim benches/crossings.toml cal --corner ss_low_rc --out $(BUILD)/crossings/cal_ss_low_rc
+	-signoff sim benches/crossings.toml cal --corner ff_high_rc --out $(BUILD)/crossings/cal_ff_high_rc
+
+mismatch: all
+	signoff sim signoff/surtick.toml cal --corner tt --samples 8 -j 4 --out $(BUILD)/mismatch
 
 rtl: $(BUILD)/rtl/surtick_ctrl.vvp $(BUILD)/rtl/code_eval.vvp
 

@@ -11,21 +11,21 @@ vreference reference 0 {vdd}
 ibias reference ibias 10u
 rbias reference ibias 50meg
 
-* en at 100 ns, en_cal at 0.6 us, both through 1 kohm
+* en at 100 ns, en_cal at 0.3 us, both through 1 kohm
 ven en_drive 0 pwl(0 0 100n 0 101n {vdd})
 ren en_drive en 1k
-vcal en_cal_drive 0 pwl(0 0 0.6u 0 0.601u {vdd})
+vcal en_cal_drive 0 pwl(0 0 0.3u 0 0.301u {vdd})
 rcal en_cal_drive en_cal 1k
 
-* typical trim T0 = 114, to the banks and to the controller
+* typical trim T0 = 80, to the banks and to the controller
 vtrim_high trim_high 0 {vdd}
 vtrim_low trim_low 0 0
 rt0 trim_low trim0 1k
-rt1 trim_high trim1 1k
+rt1 trim_low trim1 1k
 rt2 trim_low trim2 1k
 rt3 trim_low trim3 1k
 rt4 trim_high trim4 1k
-rt5 trim_high trim5 1k
+rt5 trim_low trim5 1k
 rt6 trim_high trim6 1k
 rt7 trim_low trim7 1k
 
@@ -46,10 +46,10 @@ ahigh d_high tie_high
 .model tie_low d_pulldown
 .model tie_high d_pullup
 
-* slope 52 (0.2031 codes per count) and count27 = 251, MSB first
+* slope 87 (0.3398 codes per count) and count27 = 243, MSB first
 actrl [d_clk d_ring d_en d_cal d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_low d_low d_low d_low d_high d_high d_low d_high d_low d_low
-+ d_low d_low d_low d_low d_high d_high d_high d_high d_high d_low d_high d_high]
++ d_low d_low d_low d_high d_low d_high d_low d_high d_high d_high
++ d_low d_low d_low d_low d_high d_high d_high d_high d_low d_low d_high d_high]
 + [d_ring_en d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/surtick_ctrl.vvp"]
 
@@ -68,8 +68,8 @@ xdone_load done 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .control
 set num_threads=1
-tran 0.5n 10.5u
-wrdata loop.txt v(clk_out) v(done) v(ring_en) v(ring_clk) v(en_cal) i(vdds)
+tran 0.5n 11u
+wrdata loop.txt v(clk_out) v(done) v(ring_en) v(ring_clk) v(en_cal) i(vdds) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 rusage time
 .endc
 

@@ -46,10 +46,10 @@ xring_load ring_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .control
 set num_threads=1
-tran 0.5n 2.1u
+tran 0.5n 2.4u
 wrdata clk.txt v(clk_out)
-meas tran ivdd avg i(vdd) from=1.2u to=2.1u
-meas tran ivdds avg i(vdds) from=1.2u to=2.1u
+meas tran ivdd avg i(vdd) from=1.2u to=2.4u
+meas tran ivdds avg i(vdds) from=1.2u to=2.4u
 let idd_ua = -(ivdd + ivdds) * 1e6
 print idd_ua
 rusage time

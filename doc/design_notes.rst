@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a design failure met on the way, its cause and its fix.
-All runs are schematic simulations in ngspice with the kit's models.
+Runs are ngspice simulations with the kit's combined models, on the
+schematic unless a note says that the core was extracted.
 
 bias_mirror
 -----------
@@ -24,6 +25,13 @@ Boost units through one cascode
    The first boost units shared the reference's cascode, which at 10 uA
    pushed them into triode and left the boost 60% high. Each boost unit now
    has its own cascode and a source switch.
+
+Gate wiring on pbias and pcasc
+   The drawn mirror adds about 60 fF of wiring to pbias and pcasc, which
+   stretched ia's settling by about 75 ns. The boost timing was kept,
+   because the first full period still ends within 0.35 us of en at every
+   corner on the extracted core (startup bench, whole sign-off run at
+   slope 89), against the 2 us row.
 
 Comparator units sized for the old mirror unit
    Widening the mirror unit to w=4 l=2 cut the comparator's currents to a
@@ -74,6 +82,15 @@ Offset at hot corners
    near 0.6 V, so drain-induced barrier lowering gave an offset at hot
    corners. A cascode with its gate on the tail node holds the drain near
    the load's level.
+
+Input pair in the block's one n-well
+   The drawn comparator keeps its input pair in the n-well of the tail and
+   load devices, so the pair's body is on vdd instead of its source, with an
+   off dummy at each end of the row. The body effect raises the pair's
+   threshold. The extracted comparator still switches within 4.79 ns (its
+   own bench, worst of three corners) against the 6.25 ns row. The 120 um
+   load resistor is folded into four segments, each shortened to 29.27 um
+   to pay for the extra heads.
 
 rc_core and phase_latch
 -----------------------
@@ -183,3 +200,64 @@ Loop run time
    analysis still took 16 to 17 minutes a corner in the clean-clone run,
    with runs sharing cores, against the 4 CPU-minutes that the plan allows,
    and this is listed as open.
+
+Heads-light resistor against the landed sensor (sensor attempt 1)
+   With R rebuilt from three res_high_po segments (w 0.69, l 19.5) and one
+   res_generic_po segment (heads at 4% of R) the raw drift grew to +2.42% /
+   -3.49% at tt, and its curvature follows the body's tc2. The landed
+   sensor with the cascoded istack copy, on the schematic at slope 89 (cal
+   bench at each corner), calibrated to 0.68% at tt and 0.72% at ss_cold,
+   with best slopes 88.5 and 108.25, but left 1.45% to 1.53% with ibias at
+   ±5% against the own row's 1.0%.
+
+Voltage-defined ring (sensor attempt 2)
+   A single pfet_01v8 diode (w 10, l 1) fed from an inner PMOS mirror set
+   vreg, and the ring ran at l 1, so that the stack's ln(I) term shrank.
+   The ring's gain then followed the process, the ss count barely moved
+   with temperature, and one slope left about 3.4% (sensor and oscillator
+   runs with the controller's arithmetic, schematic). Dropped.
+
+Threshold-difference stack (sensor attempt 3)
+   Two variants were run as sensing-path runs at the three corners, with
+   the raw frequencies of oscillator runs and the controller's arithmetic
+   (schematic). A stack of a pfet_01v8_lvt (1/1) over an nfet_01v8_lvt
+   (2/2), with a follower sink of five istack units and the ring at l 1,
+   left 1.02% / 1.06% / 1.33% over temperature at its common slope and
+   1.41% to 1.82% with ibias at ±5%. An NMOS-limited ring (regular-threshold
+   ring NMOS, low-threshold replica in the stack) made the best slopes
+   nearly equal (-78, -76, -76) and held 0.54% / 0.67% / 0.67%, but its
+   count still followed ibias (1.78% to 1.97%) and the ring ran near
+   88 MHz. Neither met both rows, so the landed sensor stays.
+
+Ring stage mix (sensor attempt 4)
+   On the extracted core the raw drift is the same at every corner, but the
+   count's change from 27 C is +35 / -35 at tt, +25 / -32 at ss_cold and
+   +37 / -27 at ff_hot, so a straight line leaves about 1.1% at ff_hot. The
+   ring's stage mix was swept with sensing-path runs at the three corners
+   and the raw frequencies of the extracted cal runs: all low-threshold
+   NMOS brought ff_hot to 0.91% but ss_cold to 1.39%, two or three
+   regular-threshold stages and longer NMOS left ff_hot at 1.14%, and
+   regular-threshold PMOS or l = 1 stopped the ring at one corner. The
+   landed mix (one regular-threshold stage) stays, and the temperature row
+   is listed as unmet at ff_hot.
+
+Extracted side capacitance moved the trim
+   The bottom plates of 1,370 MIM units sit on the side nodes, and the
+   extracted rc_core carries about 2.1 pF of wiring, so the typical trim
+   fell from 120 to 80 and the fine step grew. T0 is now 80. N0 was first
+   set to 137 from the period's slope in trim, which includes the loop
+   delay, and the fine steps of the three corners then disagreed with the
+   trim factor by 7.2% and -5.8%. Fitting N0 to the fine steps gives 94,
+   within 0.2% at every corner.
+
+Off-state leakage of the bank switches
+   The extra hot drift at ff_hot was first blamed on the 0.21 um bank
+   switches leaking at 85 C. Doubling their length and width (extracted
+   rc_core, ff_hot, trim 154) changed the hot drift from -3.398% to
+   -3.433%, so leakage is not the cause, and the switches stay.
+
+Loop run at ss_cold
+   With the extracted core and the typical trim of 80 the ss_cold clock
+   runs near 5.9 MHz, and done rose at 9.46 us, too late for nine periods
+   after it within 10.5 us. en_cal now rises at 0.3 us and the run lasts
+   11 us.

@@ -119,3 +119,154 @@ plan and the design was changed where the case held.
      - It does. The en_cal edge detector resets to 0 while en is low, so a
        high en_cal is seen as an edge after en rises.
      - The logic bench case (not built yet, listed as pending).
+
+Review of the first circuit
+---------------------------
+
+The first working circuit was read again as a designer would at a design
+review, and a clean clone was run through ``.ci/run``. The findings V1 to V8
+and their fixes follow. Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - rc_core's resistor was about 54% contact heads, whose temperature
+       coefficient the kit's two model sets disagree on. Under the original
+       head coefficients the landed design calibrated to 3.10% at tt
+       against 0.44% under the combined models.
+     - serious
+     - R is three res_high_po segments (w 0.69, l 19.5) and one
+       res_generic_po segment (w 1, l 6), with heads at 4% of R. Its raw
+       drift moves by at most 0.2% between the two model sets. The larger
+       raw drift (+2.4% / -3.4%) is not fully closed by the landed sensor,
+       see W1 and W2 below.
+     - ``temperature_drift`` and ``temperature_drift_bias`` at every corner,
+       and ``make head-model`` (cal procedure at tt and ss_cold under the
+       original head coefficients).
+   * - V2
+     - The bank carries depend on routing on each bit's switched plate,
+       which layout does not scale with the bit.
+     - serious
+     - Each bit switches the MIM's top plate, and its bottom plate stays on
+       the side node. Bits are split into runs of 8, 4, 2 or 1 units, one
+       run to a column, each with its own switch at the column's foot.
+     - rc_core's ``coarse_step`` (63 to 64 and 127 to 128) and own row
+       ``fine_carry`` (31 to 32) on the extracted bank at every corner.
+   * - V3
+     - ``loop.done`` read 1 with a dead ring.
+     - moderate
+     - ``loop.done`` also requires ring edges in the count window and a
+       count of at least half the stored count. The loop bench prints the
+       count that the controller saw and the code.
+     - ``function_corners`` at every corner; ``tests/test_loop.py`` for the
+       window count.
+   * - V4
+     - The cal bench judged each calibrated point at one count, while the
+       window's phase gives the controller that count or one more.
+     - moderate
+     - Each point is run at the codes of both counts and the worse is
+       taken.
+     - ``temperature_drift``, ``supply_drift`` and ``temperature_drift_bias``.
+   * - V5
+     - Oscillator runs had a fixed length, so a slow trim probe could end
+       before its measurement.
+     - moderate
+     - Each run lasts 5.5 periods past settling at the period that the
+       caller expects, or at 1.5 times the longest that its trim can give.
+     - trim and cal benches at ss_cold.
+   * - V6
+     - The count moved 248 / 251 / 254 from 1.62 to 1.98 V at tt, because
+       the istack copy had no cascode.
+     - margin
+     - The istack copy is cascoded (``xcs`` on pcasc). The count now stays
+       within one of its 1.8 V value at 1.62 and 1.98 V, 27 C, at every
+       corner (cal bench, extracted core, slope 89). W3 below records that the cascode runs short of headroom at
+       ss, -20 C, 1.62 V.
+     - ``supply_drift`` and its stretch row.
+   * - V7
+     - A recalibration sets the code back to 32 for 47 periods, a step of
+       up to 2% at the ends of the range.
+     - lesser
+     - Not changed in the controller yet. The datasheet will state the step
+       (listed in ``signoff/pending`` with the datasheet).
+     - The datasheet.
+   * - V8
+     - rc_core's comments ran to paragraphs, and command benches opened
+       with docstrings that listed their steps.
+     - lesser
+     - Comments shortened to labels and the few hazards.
+     - Reading.
+
+Review of the changed resistor and bank
+---------------------------------------
+
+The heads-light resistor, the top-plate bank switching and the cascoded
+istack copy change the architecture, so they were reviewed in the same way
+by a reader who had no part in them. The reader worked from the
+specification, the plan, the built netlists and the cal bench's logs of the
+whole sign-off run on the extracted core at slope 89, N0 137 and T0 76, and
+checked three numbers by short operating-point runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The raw drift is the same at every corner (+2.41% to +2.43% at
+       -20 C, -3.40% to -3.41% at 85 C), but the ring count's change from
+       27 C is +35 / -35 at tt, +25 / -32 at ss_cold and +37 / -27 at
+       ff_hot. No straight line in the count meets 1.0% at ff_hot. Its
+       floor before rounding is 1.04% at its own best slope, and one slope
+       shared by the corners leaves at least 1.03%.
+     - serious
+     - Not fixed. Reshaping the ring's curvature was tried four times (see
+       the design notes) without a sensor that meets every corner. The row
+       stays unmet at ff_hot and is listed in ``signoff/pending`` with its
+       best figure.
+     - ``temperature_drift`` at every corner.
+   * - W2
+     - The count follows istack with an exponent of 0.74 to 1.09, so ibias
+       at ±5% moves it by 10 to 14 counts, 3.5 to 6 codes. Nothing in the
+       stack cancels this. bias_drift reads 1.69% (tt) to 1.84% (ff_hot).
+     - serious
+     - Not fixed. A stack whose ln(I) terms cancel was tried (design notes,
+       sensor attempts 2 and 3) and lost the temperature row. Listed in
+       ``signoff/pending`` with its best figure.
+     - ``temperature_drift_bias`` at every corner.
+   * - W3
+     - On the extracted bias_mirror at ss, -20 C, 1.62 V the istack
+       cascode has 91 mV across it against a saturation voltage of 192 mV,
+       and istack falls 0.66% from 1.8 to 1.62 V. The regulator bench
+       shows the count moving 3.3 from 1.62 to 1.98 V there. No row fails,
+       because the supply row runs at 27 C.
+     - margin
+     - Not fixed yet. Taking the cascode's gate two rcasc segments higher
+       gave 171 mV against 163 mV in the reader's run. Listed in
+       ``signoff/pending``.
+     - The regulator bench's ``count_delta`` at ss_cold.
+   * - W4
+     - N0 = 137 did not fit the extracted core. The fine step's share of
+       the period was 7.2% above the trim factor's prediction at ss_cold and
+       5.8% below it at ff_hot, and T0 = 76 missed the tt trim of 80.
+     - margin
+     - N0 = 94 and T0 = 80, fitted to the fine steps of the three corners
+       within 0.2%.
+     - ``temperature_drift`` at every corner (``cal.fine_step_pct`` and
+       ``cal.best_slope`` are printed).
+
+The reader found no fault in the off-state leakage of the bank switches
+(about 0.5 nA for the off bank at ff, 85 C, or 0.005% of the branch
+current), in the coarse range (34 and 101 spare steps at ss_cold and
+ff_hot) or in the widths of the code arithmetic.

@@ -1,14 +1,10 @@
-"""Command bench: tester procedure at 27 C and 1.8 V, then calibration at
--20, 27 and 85 C and at 1.62 and 1.98 V, all on the schematic's transistors.
+"""Command bench: the tester procedure at 27 C and 1.8 V, then calibration at
+-20, 27 and 85 C, at 1.62 and 1.98 V, and with ibias at the ends of its
+permitted change over temperature.
 
-The count at each condition is the controller's count, ring cycles over 32
-clock periods, from the ring frequency of a run of the sensing path and the
-clock frequency of a run of the oscillator at code 32. The two share no node
-but the supplies, which are separate pins; the loop bench runs them
-together. The code is the controller's own arithmetic (Icarus) on that
-count, and the calibrated frequency is measured with the ring off, as it is
-after done. Two more temperature sweeps move ibias to the ends of its
-permitted change, 5% below and above its 27 C value at each end of the range.
+Each count is taken from a sensing-path run and an oscillator run at code 32
+at the same condition (the loop bench runs both together with the real
+controller), and each code from the controller's own arithmetic in Icarus.
 """
 
 import math
@@ -23,7 +19,7 @@ from .spice import BIAS, Setup, SimulationError
 from .tester import SearchError, count_search
 from .trim import search
 
-WORKERS = 3
+WORKERS = 2
 BIAS_CHANGE = 0.05
 
 
@@ -67,10 +63,12 @@ def calibrate(setup):
         ring_runs = {condition: pool.submit(sensor, setup, f"sense_{condition.label}", condition.temp,
                                             condition.vdd, condition.bias) for condition in CONDITIONS}
         trim, nominal_hz, _ = search(setup)
+        # every later run stays within a few percent of the trimmed period
+        period = 1.1 / nominal_hz
         raw_runs = {condition: pool.submit(oscillator, setup, f"raw_{condition.label}", trim, 32, condition.temp,
-                                           condition.vdd, condition.bias)
+                                           condition.vdd, condition.bias, period)
                     for condition in CONDITIONS if condition != NOMINAL}
-        step_run = pool.submit(oscillator, setup, "fine_step", trim, 40, NOMINAL.temp, NOMINAL.vdd)
+        step_run = pool.submit(oscillator, setup, "fine_step", trim, 40, NOMINAL.temp, NOMINAL.vdd, BIAS, period)
         rings = {condition: run.result() for condition, run in ring_runs.items()}
         raw = {condition: run.result() for condition, run in raw_runs.items()} | {NOMINAL: nominal_hz}
 
@@ -78,18 +76,30 @@ def calibrate(setup):
         count27, band, _ = count_search(
             lambda estimate: controller_code(counts[NOMINAL], estimate, DESIGN_SLOPE, trim), DESIGN_SLOPE,
             setup.corner)
-        codes = {condition: controller_code(counts[condition], count27, DESIGN_SLOPE, trim)
-                 for condition in CONDITIONS}
 
-        def calibrated(condition):
-            if codes[condition] == 32:
+        # the window's phase gives the controller this count or one more
+        codes = {condition: [controller_code(counts[condition] + extra, count27, DESIGN_SLOPE, trim)
+                             for extra in (0, 1)] for condition in CONDITIONS}
+        points = sorted({(condition, code) for condition in CONDITIONS for code in codes[condition]})
+
+        def calibrated(point):
+            condition, code = point
+            if code == 32:
                 return raw[condition]
-            return oscillator(setup, f"cal_{condition.label}", trim, codes[condition], condition.temp,
-                              condition.vdd, condition.bias)
+            return oscillator(setup, f"cal_{condition.label}_code{code}", trim, code, condition.temp,
+                              condition.vdd, condition.bias, period)
 
-        final = dict(zip(CONDITIONS, pool.map(calibrated, CONDITIONS)))
+        final = dict(zip(points, pool.map(calibrated, points)))
         fine_step = (step_run.result() / nominal_hz - 1) / 8
     return trim, count27, band, counts, codes, raw, final, fine_step
+
+
+def drift_pct(final, codes, conditions):
+    """Worst deviation over the conditions, each at both of its codes, from the
+    27 C point at the count that the stored count was found with."""
+    reference = final[(NOMINAL, codes[NOMINAL][0])]
+    values = [final[(condition, code)] for condition in (NOMINAL, *conditions) for code in codes[condition]]
+    return worst_deviation_pct(values, reference)
 
 
 def main():
@@ -101,26 +111,27 @@ def main():
         return 1
 
     for condition in CONDITIONS:
-        print(f"{condition.label}: count {counts[condition]}, raw {raw[condition] / 1e6:.5f} MHz, "
-              f"code {codes[condition]}, calibrated {final[condition] / 1e6:.5f} MHz", file=sys.stderr)
+        calibrated = ", ".join(f"code {code} {final[(condition, code)] / 1e6:.5f} MHz" for code in codes[condition])
+        print(f"{condition.label}: count {counts[condition]} or one more, raw {raw[condition] / 1e6:.5f} MHz, "
+              f"calibrated {calibrated}", file=sys.stderr)
     scale = (rtl_parameter("N0") + trim) / (rtl_parameter("N0") + rtl_parameter("T0"))
     print(f"trim = {trim}")
     print(f"count27 = {count27}")
     print(f"count27_band = {band[1] - band[0] + 1}")
     print(f"count_cold = {counts[COLD]}")
     print(f"count_hot = {counts[HOT]}")
-    print(f"code_cold = {codes[COLD]}")
-    print(f"code_hot = {codes[HOT]}")
-    print(f"code_low_supply = {codes[LOW]}")
-    print(f"code_high_supply = {codes[HIGH]}")
+    print(f"code_cold = {codes[COLD][0]}")
+    print(f"code_hot = {codes[HOT][0]}")
+    print(f"code_low_supply = {codes[LOW][0]}")
+    print(f"code_high_supply = {codes[HIGH][0]}")
     print(f"fine_step_pct = {fine_step * 100:.4f}")
     print(f"raw_cold_pct = {(raw[COLD] / raw[NOMINAL] - 1) * 100:.4f}")
     print(f"raw_hot_pct = {(raw[HOT] / raw[NOMINAL] - 1) * 100:.4f}")
     print(f"raw_drift_pct = {worst_deviation_pct([raw[COLD], raw[HOT]], raw[NOMINAL]):.4f}")
     print(f"best_slope = {best_slope(raw, counts, count27, fine_step, scale):.2f}")
-    print(f"temp_drift_pct = {worst_deviation_pct([final[COLD], final[HOT]], final[NOMINAL]):.4f}")
-    print(f"supply_drift_pct = {worst_deviation_pct([final[LOW], final[HIGH]], final[NOMINAL]):.4f}")
-    print(f"bias_drift_pct = {worst_deviation_pct([final[condition] for condition in (*RISING, *FALLING)], final[NOMINAL]):.4f}")
+    print(f"temp_drift_pct = {drift_pct(final, codes, (COLD, HOT)):.4f}")
+    print(f"supply_drift_pct = {drift_pct(final, codes, (LOW, HIGH)):.4f}")
+    print(f"bias_drift_pct = {drift_pct(final, codes, (*RISING, *FALLING)):.4f}")
     return 0
 
 

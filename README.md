@@ -19,7 +19,18 @@ supply.
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, placed by
 the xschem schematic `xschem/surtick_analog.sch`. The controller is
-`rtl/surtick_ctrl.sv`. `doc/` holds the design review and the design notes.
+`rtl/surtick_ctrl.sv`. rc_core, bias_mirror and comparator are drawn by
+Magic Tcl scripts in `layout/`, and each has its own sign-off configuration
+(`signoff/rc_core.toml`, `signoff/bias_mirror.toml`,
+`signoff/comparator.toml`) with a bench of its own. `doc/` holds the design
+review, the design notes and a picture of each drawn block.
+
+`make` builds every view under `build/`: the top netlist in `build/xschem/`,
+the controller in `build/rtl/` and the GDS of the drawn blocks in
+`build/layout/`. signoff extracts the drawn blocks (capacitance only) into
+`build/signoff/NAME/` when it runs, and every row of
+`signoff/surtick.toml` then simulates the extracted rc_core, bias_mirror and
+comparator with the other blocks as schematics.
 
 ## Operation
 
@@ -112,7 +123,7 @@ them.
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`), together with ngspice 45 with d_cosim, Icarus Verilog,
-xschem and the SKY130 PDK under `PDK_ROOT`. Only a last line of
+xschem, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the list of open items, `signoff/pending`.
 
@@ -123,3 +134,13 @@ Build and run the whole sign-off:
 Run the tests of the Python measurement and tester code:
 
     make test
+
+Design runs outside the sign-off, each logged under `build/`:
+
+| target | what it runs |
+|---|---|
+| `make head-model` | the cal procedure at tt and ss_cold with res_high_po's head given the original model's tc1 and tc2, through a generated copy of the kit's combined resistor models |
+| `make crossings` | the drawn blocks' benches and the osc, regulator and startup benches at ff 85 C 1.62 V, ss 85 C 1.62 V, ff -20 C 1.98 V, and with the passives against the transistors (ss with low R and C, ff with high R and C) at -20 and 85 C |
+| `make cal-crossings` | the whole cal procedure at both passives-against-transistors pairings |
+| `make mismatch` | the tester procedure and calibration on 8 fixed-seed mismatch samples at tt |
+| `make pictures` | the layout pictures in `doc/` |
