@@ -261,3 +261,23 @@ Loop run at ss_cold
    runs near 5.9 MHz, and done rose at 9.46 us, too late for nine periods
    after it within 10.5 us. en_cal now rises at 0.3 us and the run lasts
    11 us.
+
+Osc bench too short at a crossing
+   At ff devices with high R and C, 85 C, the untrimmed clock runs near
+   4.8 MHz, and the osc bench's 2.1 us run held only three periods after
+   its 1.2 us of settling (crossing run). The run now lasts 2.4 us.
+
+Sign-off time
+-------------
+
+Extracted whole-circuit runs
+   The first whole sign-off run on the extracted core took 35 minutes of
+   wall time and 181 CPU-minutes on 8 cores, against 30 and 120. One
+   extracted oscillator run costs about 16% more than the schematic's when
+   it runs alone (33 s against 28.5 s at tt), but the cal bench ran three
+   ngspice processes per corner beside signoff's own jobs, the machine
+   carried up to 14 processes, and every run slowed. The loop bench alone
+   took 13 to 15 minutes a corner for its 11 us with the ring running, and
+   started last. The cal bench now runs two processes per corner. A longer
+   maximum time step in the oscillator runs was tried and rejected: at 1 ns
+   the frequency moved by 0.06% and at 5 ns by 7%.

@@ -4,9 +4,9 @@ surtick is an 8 MHz RC relaxation-oscillator clock IP on SKY130 for a
 wearable biosensor SoC. It replaces a crystal for sampling and system timing.
 A chopped RC core sets the period, a coarse capacitor bank is trimmed once at
 test, and a fine bank is set once after power-up by a small controller that
-reads temperature from an inverter-ring sensor. The clock holds 8.00 MHz
-within the specification's limits from -20 to 85 C on a 1.62 to 1.98 V
-supply.
+reads temperature from an inverter-ring sensor. The clock is designed to
+hold 8.00 MHz within ±1% from -20 to 85 C on a 1.62 to 1.98 V supply; the
+results below say where the drawn design does not yet.
 
 ```
  ibias ─► bias_mirror ─ia,ib─► rc_core ─na,nb─► comparator ─cmp─► phase_latch ─► clk_out
@@ -50,46 +50,87 @@ It then latches the code, raises done and powers the sensor down.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated
-in ngspice with the kit's models by `signoff run signoff/surtick.toml` in a
-clean clone through `.ci/run` (verdict SIGNOFF OPEN, every failure on the
-list of open items). The corners are
+The extracted column ("ext") is from `signoff run signoff/surtick.toml` in a
+clean clone through `.ci/run` (verdict SIGNOFF OPEN, every failure on the list of
+open items), with rc_core, bias_mirror and comparator extracted from their
+layout (capacitance only) and the other blocks as schematics. The
+schematic column ("sch") is from `signoff sim signoff/surtick.toml trim cal
+osc startup loop regulator --schematic` on the same commit. The corners are
 tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.62 V, -20 C) and
-ff_hot (ff devices, low R and C, 1.98 V, 85 C). Rows marked as extracted in
-the specification are still judged on the schematic.
+ff_hot (ff devices, low R and C, 1.98 V, 85 C).
 
-| row (bench) | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| trim accuracy, % (trim) | ±0.5 | +0.107 (trim 114) | +0.062 (trim 57) | +0.126 (trim 205) |
-| drift over -20 to 85 C after calibration, % (cal) | 1.0 | 0.443 | 0.376 | 0.352 |
-| the same with ibias ±5% over temperature, % (cal) | 1.0 | 0.719 | 0.474 | 0.807 |
-| drift over 1.62 to 1.98 V after calibration, % (cal) | 0.75 | 0.274 | 0.126 | 0.279 |
-| raw drift at -20 / 85 C, % (cal) | | +1.44 / -2.07 | +1.41 / -2.03 | +1.42 / -1.74 |
-| best slope at the corner, LSB (cal) | | 52.25 | 62.5 | 50 |
-| frequency sigma/mean, 30 mismatch samples, % (osc) | 1.5 | 0.886 | | |
-| supply current, calibration off, uA (osc) | 100 | 48.9 | | |
-| first full period after en, worst of -20 and 85 C, us (startup) | 2.0 | 0.250 | 0.324 | 0.190 |
-| whole loop: frequency after calibration against 8 MHz, % (loop) | ±0.5 | +0.103 | | |
-| whole loop: done, ring stopped, clock runs on (loop) | 1 | 1 | 1 | 1 |
-| whole loop: RC periods from en_cal to done (loop) | 80 | 47 | 47 | 47 |
-| sensing path current after done, uA (loop) | 0.5 | | | 0.098 |
-| vreg change from 1.62 to 1.98 V, mV (regulator) | 5 | 3.30 | 4.30 | 2.68 |
-| model against transistors, % (cal) | 0.3 | not built | not built | not built |
+| row (bench) | limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
+|---|---|---|---|---|---|---|---|
+| trim accuracy, % (trim) | ±0.5 | +0.033 (trim 120) | -0.067 (trim 80) | +0.306 (trim 61) | -0.133 (trim 34) | +0.135 (trim 216) | -0.177 (trim 154) |
+| drift over -20 to 85 C after calibration, % (cal) | 1.0 | 1.112 | 0.697 | 0.351 | 0.581 | 1.334 | 1.079 |
+| the same with ibias ±5% over temperature, % (cal) | 1.0 | 2.118 | 1.448 | 1.208 | 1.410 | 2.413 | 1.840 |
+| drift over 1.62 to 1.98 V after calibration, % (cal) | 0.75 | 0.131 | 0.274 | 0.197 | 0.168 | 0.155 | 0.245 |
+| raw drift at -20 / 85 C, % (cal) |  | +2.33 / -3.33 | +2.43 / -3.41 | +2.35 / -3.34 | +2.43 / -3.41 | +2.26 / -3.27 | +2.41 / -3.40 |
+| best slope at the corner, LSB (cal) |  | 74.00 | 84.50 | 90.50 | 103.50 | 78.75 | 91.50 |
+| count at -20 / 27 / 85 C (cal) |  | 278 / 243 / 208 | 278 / 243 / 208 | 271 / 246 / 214 | 272 / 247 / 215 | 258 / 221 / 193 | 258 / 221 / 194 |
+| frequency sigma/mean, 30 mismatch samples, % (osc) | 1.5 | 0.390 | 0.379 |  |  |  |  |
+| supply current, calibration off, uA (osc) | 100 | 48.2 | 48.7 |  |  |  |  |
+| first full period after en, worst of -20 and 85 C, us (startup) | 2.0 | 0.220 | 0.264 | 0.285 | 0.335 | 0.164 | 0.203 |
+| whole loop: frequency after calibration against 8 MHz, % (loop) | ±0.5 | +28.527 | -0.103 |  |  |  |  |
+| whole loop: done, ring stopped, clock runs on (loop) | 1 | 1 | 1 | 1 | 1 | 0 | 1 |
+| whole loop: count and code seen (loop) |  | 198, 17 | 244, 32 | 304, 53 | 361, 63 | 110, 0 | 143, 0 |
+| whole loop: RC periods from en_cal to done (loop) | 80 | 47 | 47 | 47 | 47 | 47 | 47 |
+| sensing path current after done, uA (loop) | 0.5 |  |  |  |  | 0.096 | 0.096 |
+| vreg change from 1.62 to 1.98 V, mV (regulator) | 5 | 0.88 | 0.87 | 1.79 | 1.80 | 0.79 | 0.63 |
 
-The stretch rows are met as well: 0.5% over temperature and 0.3% over supply
-at all three corners. The loop bench carries the typical trim (114) and the
-stored count of tt (251), so its frequency is judged at tt alone. The
-design slope is 52 LSB (0.203 codes per count), the minimax of the best
-slopes of the three corners. What is not built yet (the drawn core, the
-real-number model, the logic bench and flow, the error budget, the
-datasheet and the planted faults) is listed in `signoff/pending`.
+Each drawn block's own configuration runs its bench with the block
+extracted and its neighbours as schematics, and passes DRC in KLayout and
+Magic and LVS (`signoff run signoff/NAME.toml` in the same clean clone, each
+SIGNOFF PASS). Schematic figures are from `signoff sim signoff/NAME.toml
+BENCH --schematic`.
 
-That run took 42 minutes of wall time on 8 cores, against an aim of 30, and
-254 CPU-minutes for the build, the tests and the sign-off together, as
-`.ci/run` prints them. ngspice's analysis time, which is the wall clock of
-each run and grows when runs share cores, came to 169 minutes for the cal
-bench (60 at ff_hot, its longest point), 78 for the osc bench, 47 for the
-loop bench (16.9 at ss_cold, its longest run) and 32 for the startup bench.
+| row (configuration) | limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
+|---|---|---|---|---|---|---|---|
+| bank step at 63 to 64 and 127 to 128, worst, % (rc_core, coarse) | 0.75 | 0.637 | 0.521 | 0.647 | 0.546 | 0.619 | 0.487 |
+| fine step 31 to 32 against its neighbours, LSB (rc_core, coarse) | 0.5 | 0.166 | 0.070 | 0.147 | 0.040 | 0.189 | 0.112 |
+| comparator delay, worst edge, ns (comparator) | 6.25 | 3.23 | 4.60 | 3.29 | 4.72 | 3.37 | 4.79 |
+| ia or ib change over 0.05 to 0.45 V, % (bias_mirror, mirror) | 0.1 | 0.029 | 0.029 | 0.024 | 0.024 | 0.044 | 0.044 |
+
+The drawn core covers 21,580 um² (rc_core), 5,501 um² (bias_mirror) and
+737 um² (comparator), pictured in `doc/layout_*.png` (made by
+`make pictures`).
+
+The design constants fit the drawn core: typical trim T0 = 80, N0 = 94
+(fitted to the fine steps of the three extracted corners) and the design
+slope 87 LSB (0.340 codes per count). The slope was chosen to make the
+worst temperature figure of the three extracted corners least, from their
+cal logs at slope 89 with the codes recomputed by the controller's
+arithmetic. The best slopes printed at the corners and at both
+passives-against-transistors pairings (84.25 and 106.75,
+`doc/design_runs.rst`) span 84 to 107, wider than one slope can serve.
+The schematic has no wiring capacitance, so its
+trims are higher, its trim factor differs and its calibration over- or
+under-corrects. For the same reason the loop bench, which carries the
+typical trim and the stored count of the extracted tt run (243), runs the
+schematic's clock fast, and at ff_hot on the schematic the count falls
+below half the stored count, so done reads 0 there.
+
+Two rows are not met. The temperature row misses at ff_hot, because the
+ring's count bends the other way from the oscillator's raw drift there (see
+doc/design_review.rst, W1), and the ibias row misses at every corner
+(W2). Both are listed in `signoff/pending` with their best figures and the
+attempts recorded in doc/design_notes.rst. The stretch rows are missed at
+the corners where their base row is near its limit. Runs outside the
+sign-off (the original head model, the crossings of the ranges, the cal
+procedure at the passives-against-transistors pairings and 8 mismatch
+samples) are in `doc/design_runs.rst`.
+
+The clean-clone run of `.ci/run` took 44.5 minutes of wall time and 235
+CPU-minutes on 8 cores (the build, the tests and the four sign-off runs),
+against an aim of 30 minutes and 120 CPU-minutes; a design run with two
+ngspice processes shared the machine for its first 15 minutes. The three
+block configurations took 86, 41 and 6 s, and extracting rc_core takes a few
+seconds. ngspice's analysis time, the wall clock of each run, which grows
+when runs share cores, came to 120 minutes for the cal bench (41 at
+ff_hot), 60 for the osc bench, 52 for the loop bench (18.8 at ss_cold), 30
+for the startup bench and 23 for the trim bench. Run alone, one extracted
+oscillator run at tt takes 33 s against 28.5 s with rc_core as a schematic.
+The overrun is listed in `signoff/pending`.
 
 ## Ports
 
@@ -102,7 +143,7 @@ loop bench (16.9 at ss_cold, its longest run) and 32 for the startup bench.
 | en | input | high runs the oscillator; low powers it down, discharges both sides and resets the controller |
 | en_cal | input | a rising edge, or a high level when en rises, starts one calibration; edges during a calibration are ignored |
 | trim[7:0] | input, static | coarse trim, also read by the controller |
-| slope[9:0] | input, static | signed slope in codes per count at the typical trim, 8 fraction bits; the design value is 52 |
+| slope[9:0] | input, static | signed slope in codes per count at the typical trim, 8 fraction bits; the design value is 87 |
 | count27[11:0] | input, static | ring count stored at 27 C |
 | clk_out | output | the clock, 8.00 MHz after trim |
 | code[5:0] | output | fine code in use |
