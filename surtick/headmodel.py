@@ -3,9 +3,10 @@
 The combined models that signoff simulates give res_high_po's contact head no
 temperature coefficient; the original model gives it tc1 = -4.3e-4 and
 tc2 = 12e-6 at tnom 30. This writes a copy of the combined resistor models
-with those coefficients on the head, runs a short signoff bench to get the
-corner's header and netlist, swaps the resistor include in a copy of that
-header, and runs the cal bench on it.
+with those coefficients on the head, runs the trim bench once through signoff
+(under the combined models) only to get the corner's header and netlist,
+swaps the resistor include in a copy of that header, and runs the cal bench
+on it.
 """
 
 import argparse
