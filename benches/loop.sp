@@ -68,7 +68,18 @@ xdone_load done 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .control
 set num_threads=1
+* end 1.8 us after done, nine clock periods at the slowest corner
+stop when v(done) > 0.8
 tran 0.5n 11u
+let stopped = time[length(time) - 1]
+if stopped < 10.99u
+  delete all
+  if stopped < 9.2u
+    let tend = stopped + 1.8u
+    stop when time > $&tend
+  end
+  resume
+end
 wrdata loop.txt v(clk_out) v(done) v(ring_en) v(ring_clk) v(en_cal) i(vdds) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 rusage time
 .endc

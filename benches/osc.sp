@@ -17,15 +17,15 @@ ren en_drive en 1k
 vring_en ring_en_drive 0 0
 rring_en ring_en_drive ring_en 1k
 
-* typical trim T0 = 114
+* typical trim T0 = 80
 vtrim_high trim_high 0 {vdd}
 vtrim_low trim_low 0 0
 rt0 trim_low trim0 1k
-rt1 trim_high trim1 1k
+rt1 trim_low trim1 1k
 rt2 trim_low trim2 1k
 rt3 trim_low trim3 1k
 rt4 trim_high trim4 1k
-rt5 trim_high trim5 1k
+rt5 trim_low trim5 1k
 rt6 trim_high trim6 1k
 rt7 trim_low trim7 1k
 
@@ -46,10 +46,10 @@ xring_load ring_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .control
 set num_threads=1
-tran 0.5n 2.4u
+tran 0.5n 1.5u
 wrdata clk.txt v(clk_out)
-meas tran ivdd avg i(vdd) from=1.2u to=2.4u
-meas tran ivdds avg i(vdds) from=1.2u to=2.4u
+meas tran ivdd avg i(vdd) from=0.6u to=1.5u
+meas tran ivdds avg i(vdds) from=0.6u to=1.5u
 let idd_ua = -(ivdd + ivdds) * 1e6
 print idd_ua
 rusage time

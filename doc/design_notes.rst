@@ -13,8 +13,20 @@ Slow start of the mirror
    reference, so it settled in more than 250 ns after en rose. A capacitive
    kick from the enable line landed wrong at one corner or another. A timed
    boost replica (four extra reference units with their own cascodes and a
-   four-unit sink) now joins the reference for about 70 ns after en, and ia
-   settles within 1% in about 150 ns at every corner.
+   four-unit sink) joined the reference for about 70 ns after en, and ia
+   settled within 1% in about 150 ns at every corner. These units later
+   became part of the reference (see Slow cascode bias).
+
+Slow cascode bias
+   With a 2 uA reference, rcasc (about 230 kohm) and the 15 cascode gates
+   on pcasc (about 0.7 pF) settled with a time constant near 160 ns, so
+   the period was still 0.06% long 0.5 us after en and took 1.2 us to come
+   within 0.01% (extracted core, osc deck at tt). Every oscillator run in
+   the benches paid that settling. The reference now runs at 10 uA in five
+   units (the former boost units join it for good) with rcasc cut to a
+   fifth, and the period settles within 0.003% by its third cycle at tt,
+   ss_cold and ff_hot. The boost and its delay line are gone. The running
+   current rises from 48.7 to 56.1 uA at tt.
 
 Sink gate behind a pass gate
    The NMOS sink was first switched at its gate through a pass gate, which
@@ -23,8 +35,8 @@ Sink gate behind a pass gate
 
 Boost units through one cascode
    The first boost units shared the reference's cascode, which at 10 uA
-   pushed them into triode and left the boost 60% high. Each boost unit now
-   has its own cascode and a source switch.
+   pushed them into triode and left the boost 60% high. Each boost unit
+   got its own cascode, which it keeps as a reference unit.
 
 Gate wiring on pbias and pcasc
    The drawn mirror adds about 60 fF of wiring to pbias and pcasc, which
@@ -265,7 +277,9 @@ Loop run at ss_cold
 Osc bench too short at a crossing
    At ff devices with high R and C, 85 C, the untrimmed clock runs near
    4.8 MHz, and the osc bench's 2.1 us run held only three periods after
-   its 1.2 us of settling (crossing run). The run now lasts 2.4 us.
+   its 1.2 us of settling (crossing run). The run was lengthened to 2.4 us,
+   and has since been cut to 1.5 us with 0.6 us of settling, once the
+   cascode bias settled faster (see Slow cascode bias).
 
 Sign-off time
 -------------

@@ -178,17 +178,17 @@ and their fixes follow. Figures name the run that made them.
      - Oscillator runs had a fixed length, so a slow trim probe could end
        before its measurement.
      - moderate
-     - Each run lasts 5.5 periods past settling at the period that the
-       caller expects, or at 1.5 times the longest that its trim can give.
+     - Each run lasts 1.5 periods longer than its measurement needs, at
+       the period that the caller expects or at 1.5 times the longest that
+       its trim can give.
      - trim and cal benches at ss_cold.
    * - V6
      - The count moved 248 / 251 / 254 from 1.62 to 1.98 V at tt, because
        the istack copy had no cascode.
      - margin
-     - The istack copy is cascoded (``xcs`` on pcasc). The count now stays
-       within one of its 1.8 V value at 1.62 and 1.98 V, 27 C, at every
-       corner (cal bench, extracted core, slope 89). W3 below records that the cascode runs short of headroom at
-       ss, -20 C, 1.62 V.
+     - The istack copy is cascoded (``xcs``, its gate on pstack since W3).
+       The count stays within one of its 1.8 V value at 1.62 and 1.98 V,
+       27 C, at every corner (cal bench, extracted core, slope 89).
      - ``supply_drift`` and its stretch row.
    * - V7
      - A recalibration sets the code back to 32 for 47 periods, a step of
@@ -252,9 +252,10 @@ checked three numbers by short operating-point runs.
        shows the count moving 3.3 from 1.62 to 1.98 V there. No row fails,
        because the supply row runs at 27 C.
      - margin
-     - Not fixed yet. Taking the cascode's gate two rcasc segments higher
-       gave 171 mV against 163 mV in the reader's run. Listed in
-       ``signoff/pending``.
+     - Fixed. The cascode's gate moved to pstack, a quarter of the rcasc
+       drop above pcasc. On the extracted mirror at ss, -20 C, 1.62 V the
+       cascode now has 171 mV across it and the istack unit 321 mV, and the
+       regulator bench's count moves 2.5 (was 3.3) from 1.62 to 1.98 V.
      - The regulator bench's ``count_delta`` at ss_cold.
    * - W4
      - N0 = 137 did not fit the extracted core. The fine step's share of

@@ -205,23 +205,22 @@ proc rail {y x0 x1} {
 }
 
 # channels
-channel top 3.5 0.7 {vdd vx xs1 xs1c xs2 istack ring_enb}
+channel top 3.5 0.7 {vdd xs1 xs1c xs2 istack ring_enb}
 channel row 1.3 -0.7 {xx xr xa xb}
-channel upper -8.9 -0.7 {ia ib pbias pcasc vx enb enp edlyb boostb boost ring_enb ring_en edly}
-channel middle -24.3 -0.7 {en enb ring_en edly edlyb enp boostb boost}
-channel lower -34.1 -0.7 {nk enb enp ring_enb edly edlyb boostb boost pcasc pbias ny}
+channel upper -8.9 -0.7 {ia ib pbias pcasc pstack enb enp ring_enb ring_en}
+channel middle -24.3 -0.7 {en enb ring_en enp}
+channel lower -34.1 -0.7 {nk enb enp ring_enb pcasc}
 channel stacked -36.0 -0.7 {nd}
 set track(stacked,ns) -37.5
 set track(stacked,nk) $track(lower,nk)
 set ysink -43.35
 set track(sinks,nd) [expr {$ysink - 0.85}]
 set track(sinks,ns) [expr {$ysink - 0.15}]
-set track(sinks,ny) [expr {$ysink + 0.55}]
 
 # pmos mirror array, a dummy at each end and the same order in both rows
 set pitch 3.43
 set order {dummy x x r a b a b a b a b a b x x dummy}
-set source {x vx r vdd a vdd b vdd}
+set source {x vdd r vdd a vdd b vdd}
 set inner {x xx r xr a xa b xb}
 set output {x pbias r pbias a ia b ib}
 set mirror {x xmx r xmr a xma b xmb}
@@ -283,7 +282,7 @@ drop top xs2 $pin(xsr,s) [upper xsr]
 drop top istack $pin(xsr,d) [upper xsr]
 reach top istack [expr {$pin(xsr,d) + 1.2}]
 drop top ring_enb $pin(xrei2,d) [upper xrei2]
-foreach {name net} {xms pbias xcs pcasc xse enb xsr ring_enb xrei2 ring_en} {
+foreach {name net} {xms pbias xcs pstack xse enb xsr ring_enb xrei2 ring_en} {
     drop upper $net $pin($name,g) $pin($name,gy) h
 }
 
@@ -291,8 +290,7 @@ foreach {name net} {xms pbias xcs pcasc xse enb xsr ring_enb xrei2 ring_en} {
 set yp -18.2
 set yn -33.2
 set logic_p {
-    xeni2 p084 en enb xeni4 p084 enb enp xedi2 p084 edly edlyb xbna3 p084 enp boostb
-    xbna4 p084 edlyb boostb xbi2 p084 boostb boost xsx p4 boostb vx xpu p1 enp pbias
+    xeni2 p084 en enb xeni4 p084 enb enp xpu p1 enp pbias
 }
 set x 23.0
 foreach {name kind gate drain} $logic_p {
@@ -307,11 +305,9 @@ rail $yp 22.0 57.75
 
 set logic_n {
     xeni1 n042 en enb vss xeni3 n042 enb enp vss xrei1 n042 ring_en ring_enb vss
-    xedz n042 enb edly vss xedi1 n042 edly edlyb vss xbna2 n084 edlyb - vss
-    xbna1 n084 enp boostb - xbi1 n042 boostb boost vss xnsw n2 enp pcasc nk
-    xsy n1 boost pbias ny
+    xnsw n2 enp pcasc nk
 }
-set x 24.09
+set x 31.09
 foreach {name kind gate drain source} $logic_n {
     mos $name $kind $x [expr {$yn + [lindex [extent $kind] 1]}]
     drop middle $gate $pin($name,g) $pin($name,gy) h
@@ -323,22 +319,17 @@ foreach {name kind gate drain source} $logic_n {
     }
     set x [expr {$x + 2.18}]
 }
-rail $yn 19.8 44.6
-
-# the nand's series node
-rect metal1 [expr {$pin(xbna2,d) - 0.115}] -32.5 [expr {$pin(xbna1,s) + 0.115}] -32.2
+rail $yn 29.3 44.6
 
 # lanes between the channels
 set x 45.5
 foreach {net places} {
-    enb {upper middle lower} enp {upper middle lower} edly {upper middle lower}
-    edlyb {upper middle lower} boostb {upper middle lower} boost {upper middle lower}
-    ring_en {upper middle} ring_enb {upper lower} pbias {upper lower} pcasc {upper lower}
+    enb {upper middle lower} enp {upper middle lower} ring_en {upper middle}
+    ring_enb {upper lower} pcasc {upper lower}
 } {
     lane $net $x $places
     set x [expr {$x + 0.6}]
 }
-lane vx 58.2 {top upper}
 lane ring_enb 58.8 {top upper}
 via2 57.6 $track(top,vdd)
 reach top vdd 57.6
@@ -347,7 +338,7 @@ via1 57.6 $yp
 
 # nmos input row: sinks below, their cascodes above
 set sinks {dummy y y n n s n n n y y dummy}
-set drains {y ny n nd s ns}
+set drains {y ns n nd s ns}
 array set count {y 0 n 0 s 0}
 for {set i 0} {$i < [llength $sinks]} {incr i} {
     set unit [lindex $sinks $i]
@@ -373,8 +364,9 @@ set vssrail [expr {$ysink - 1.63}]
 rail $vssrail -1.69 76.3
 
 set ystacked [expr {$ysink + 7.43}]
-set stacked {dummy k k s k k k dummy}
+set stacked {dummy k s k s k s k s k s dummy}
 set count(k) 0
+set count(s) 0
 for {set i 0} {$i < [llength $stacked]} {incr i} {
     set unit [lindex $stacked $i]
     set x [expr {$i * 2.43}]
@@ -384,9 +376,10 @@ for {set i 0} {$i < [llength $stacked]} {incr i} {
         continue
     }
     if {$unit eq "s"} {
-        mos xnk stacked $x $ystacked
-        stack stacked ns $pin(xnk,s)
-        stack stacked nk $pin(xnk,d)
+        set name xnk[incr count(s)]
+        mos $name stacked $x $ystacked
+        stack stacked ns $pin($name,s)
+        stack stacked nk $pin($name,d)
         continue
     }
     incr count(k)
@@ -396,8 +389,8 @@ for {set i 0} {$i < [llength $stacked]} {incr i} {
     rect metal1 [expr {$x + 0.2}] [expr {$ystacked - 4.235}] [expr {$x + 0.76}] [expr {$ystacked - 3.7}]
 }
 set stackedbar [expr {$ystacked - 4.12}]
-rect metal1 [expr {2.43 - 0.48}] [expr {$stackedbar - 0.115}] [expr {6 * 2.43 + 0.76}] [expr {$stackedbar + 0.115}]
-rail [expr {$ystacked - 4.63}] -1.19 18.2
+rect metal1 [expr {2.43 - 0.48}] [expr {$stackedbar - 0.115}] [expr {10 * 2.43 + 0.76}] [expr {$stackedbar + 0.115}]
+rail [expr {$ystacked - 4.63}] -1.19 27.92
 
 # ties across the input rows
 via1 12.0 $stackedbar h
@@ -406,22 +399,20 @@ stub 12.0 $sinkbar $stackedbar
 via1 9.145 [expr {$ystacked - 4.63}]
 via1 9.145 $vssrail
 stub 9.145 $vssrail [expr {$ystacked - 4.63}]
-via1 20.005 $yn
-via1 20.005 $vssrail
-stub 20.005 $vssrail $yn
-foreach {net x} {nd 16.0 ns 16.6} {
+via1 29.6 $yn
+via1 29.6 $vssrail
+stub 29.6 $vssrail $yn
+foreach {net x} {nd 28.0 ns 28.6} {
     via2 $x $track(stacked,$net)
     via2 $x $track(sinks,$net)
     reach stacked $net $x
     reach sinks $net $x
     stub $x $track(sinks,$net) $track(stacked,$net)
 }
-reach lower nk $pin(xnk,d)
-lane ny 51.4 {lower sinks}
+reach lower nk $pin(xnk5,d)
 
 # resistors in straight segments, joined end to end
-set rcasc_length 30
-set rd_length 32.5
+set rcasc_length 11.4
 proc segments {prefix x0 count length} {
     global pin
     set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
@@ -445,29 +436,10 @@ proc segments {prefix x0 count length} {
         rect metal1 [expr {$x - 0.125}] [expr {$y - 0.4}] [expr {$x + 1.27 + 0.125}] [expr {$y + 0.4}]
     }
 }
-segments xrcasc 77.0 8 $rcasc_length
-segments xrd 88.0 6 $rd_length
+segments xrcasc 77.0 4 $rcasc_length
 drop upper pbias $pin(xrcasc0,x) $pin(xrcasc0,bottom)
-drop upper pcasc $pin(xrcasc7,x) $pin(xrcasc7,bottom)
-drop upper enp $pin(xrd0,x) $pin(xrd0,bottom)
-drop upper edly $pin(xrd5,x) $pin(xrd5,bottom)
-
-# start-up capacitor, top plate to the delay node
-set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set p w 16
-dict set p l 16
-box values [at 77.07] [at -45.2] [at 77.07] [at -45.2]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcd {*}$p
-select cell xcd
-centre 86.0 -37.0
-rect metal4 92.0 -29.4 93.0 -26.2
-rect metal4 92.0 -26.8 94.6 -26.2
-via3 94.35 -26.5
-via2 94.35 -26.5
-stub 94.35 -26.5 $pin(xrd5,bottom)
-rect metal3 75.8 -45.2 77.2 -44.6
-via1 76.0 $vssrail
-via2 76.0 $vssrail
+drop upper pcasc $pin(xrcasc3,x) $pin(xrcasc3,bottom)
+drop upper pstack [expr {$pin(xrcasc2,x) + 0.635}] $pin(xrcasc2,top)
 
 tracks
 
@@ -486,7 +458,7 @@ terminal ring_en metal3 [expr {$pin(xrei2,g) - 1.0}] $track(upper,ring_en)
 terminal ia metal3 [expr {4 * $pitch - 0.5}] $track(upper,ia)
 terminal ib metal3 [expr {5 * $pitch - 0.5}] $track(upper,ib)
 terminal pbias metal3 [expr {$pin(xrcasc0,x) - 1.0}] $track(upper,pbias)
-terminal pcasc metal3 [expr {$pin(xrcasc7,x) - 1.0}] $track(upper,pcasc)
+terminal pcasc metal3 [expr {$pin(xrcasc3,x) - 1.0}] $track(upper,pcasc)
 terminal istack metal3 [expr {$pin(xsr,d) + 0.8}] $track(top,istack)
 
 select top cell

@@ -21,24 +21,39 @@ xndk3 ibias ibias nd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=
 xndk4 ibias ibias nd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xndk5 ibias ibias nd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* reference sink, cascoded so its current does not follow vdd
+* reference sinks, five units at ns, cascoded so their current does not follow vdd
 xns ns ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnk nk ibias ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xny1 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xny2 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xny3 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xny4 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnk1 nk ibias ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk2 nk ibias ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk3 nk ibias ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk4 nk ibias ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk5 nk ibias ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnsw pcasc enp nk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reference branch, 2 uA
-* the drop across rcasc (about 0.49 V) leaves 0.38 to 0.45 V across each mirror unit
+* reference branch, 10 uA in five units
+* rcasc at 10 uA settles pcasc, which holds 15 cascode gates, in about 30 ns;
+* at 2 uA it took a microsecond to reach 0.01% of the period
 xmr xr pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcr pbias pcasc xr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* rcasc in the straight segments of the layout; their extra heads add about 3%
-xrcasc1 pbias rc1 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrcasc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrcasc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrcasc4 rc3 rc4 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrcasc5 rc4 rc5 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrcasc6 rc5 rc6 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrcasc7 rc6 rc7 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrcasc8 rc7 pcasc vss sky130_fd_pr__res_high_po w=0.35 l=30
+xmx1 xx pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmx2 xx pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmx3 xx pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmx4 xx pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcx1 pbias pcasc xx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcx2 pbias pcasc xx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcx3 pbias pcasc xx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcx4 pbias pcasc xx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* rcasc, about 0.46 V at 10 uA, leaves 0.38 to 0.45 V across each mirror unit
+* pstack, one segment above pcasc, gives the istack cascode its headroom
+xrcasc1 pbias rc1 vss sky130_fd_pr__res_high_po w=0.35 l=11.4
+xrcasc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=11.4
+xrcasc3 rc2 pstack vss sky130_fd_pr__res_high_po w=0.35 l=11.4
+xrcasc4 pstack pcasc vss sky130_fd_pr__res_high_po w=0.35 l=11.4
 
 * ia and ib mirrors, drawn a b a b a b a b a b
 xma1 xa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -68,45 +83,9 @@ xcb5 ib pcasc xb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * the switches sit at the drain because a few mV at the source of this
 * weak-inversion device would cost several percent of its current
 xms xs1 pbias vdds vdds sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcs xs1c pcasc xs1 vdds sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs xs1c pstack xs1 vdds sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xse xs2 enb xs1c vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr istack ring_enb xs2 vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* start-up boost
-* for about 70 ns after en rises, four extra units join the reference and an
-* 8 uA sink pulls pbias, so pbias settles at five times the loop bandwidth
-* rd in the straight segments of the layout
-xrd1 enp rd1 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
-xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
-xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
-xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
-xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
-xrd6 rd5 edly vss sky130_fd_pr__res_high_po w=0.35 l=32.5
-xcd edly vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xedz edly enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xedi1 edlyb edly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xedi2 edlyb edly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbna1 boostb enp xbn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbna2 xbn edlyb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbna3 boostb enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbna4 boostb edlyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbi1 boost boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbi2 boost boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-xsx vx boostb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmx1 xx pbias vx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmx2 xx pbias vx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmx3 xx pbias vx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmx4 xx pbias vx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcx1 pbias pcasc xx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcx2 pbias pcasc xx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcx3 pbias pcasc xx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcx4 pbias pcasc xx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnx1 ny ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnx2 ny ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnx3 ny ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnx4 ny ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsy pbias boost ny vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * off state
 xpu pbias enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

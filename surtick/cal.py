@@ -19,7 +19,7 @@ from .spice import BIAS, Setup, SimulationError
 from .tester import SearchError, count_search
 from .trim import search
 
-WORKERS = 2
+WORKERS = 1
 BIAS_CHANGE = 0.05
 
 

@@ -4,8 +4,8 @@ from .measure import MeasureError, clock_figures, crossings, read_waveform
 from .design import rtl_parameter
 from .spice import BIAS, SimulationError, bench_drive, logic_sources, run, top_body
 
-SETTLE = 1.2e-6
-PERIODS = 4
+SETTLE = 0.5e-6
+PERIODS = 2
 TARGET_PERIOD = 125e-9
 # the trimmed period spreads by about +-40% in coarse steps between corners
 PERIOD_SPREAD = 1.5
@@ -18,10 +18,10 @@ def expected_period(trim):
 
 
 def oscillator(setup, name, trim, code, temp, vdd, bias=BIAS, period=None):
-    """Frequency (Hz) of clk_out over the last 4 periods after 1.2 us, ring off.
+    """Frequency (Hz) of clk_out over the last 2 periods after 0.5 us, ring off.
 
-    The run lasts 5.5 periods past the settling time at the period that the
-    caller expects, or at the longest that the trim code can give."""
+    The run lasts 1.5 periods longer than the measurement needs, at the period
+    that the caller expects or at the longest that the trim code can give."""
     stop = SETTLE + (PERIODS + 1.5) * (period or expected_period(trim))
     body = top_body(trim, code, bias=bias)
     wave_file = run(setup, name, body, temp, vdd, f"{stop:.4e}", ["v(clk_out)"], "0.5n")

@@ -3,13 +3,17 @@ period, from power-up and after en drops late in phase 1 and comes back."""
 
 import sys
 
+from .clock import expected_period
 from .design import rtl_parameter
 from .measure import MeasureError, crossings, read_waveform
 from .spice import Setup, SimulationError, run, top_body
 
 EN_AT = 100e-9
 OFF_TIME = 50e-9
-RUN = 2.6e-6
+# a start within 0.4 us shows four edges in the short run; a slower one is
+# run again for as long as the 2 us row needs
+SHORT_START = 0.4e-6
+LONG_START = 2.1e-6
 
 
 def first_period(wave_file, level, since):
@@ -22,6 +26,20 @@ def first_period(wave_file, level, since):
     return rises[1] - since, times, clock
 
 
+def started(setup, name, body, since, trim):
+    """Run until four clock edges after `since` are expected, then longer if
+    they are not there. Returns (first period, times, clock)."""
+    level = setup.vdd / 2
+    for allowance in (SHORT_START, LONG_START):
+        stop = since + allowance + 4.5 * expected_period(trim)
+        waves = run(setup, name, body, setup.temp, setup.vdd, f"{stop:.3e}", ["v(clk_out)"], "0.5n")
+        try:
+            return first_period(waves, level, since)
+        except MeasureError:
+            if allowance == LONG_START:
+                raise
+
+
 def main():
     try:
         setup = Setup.from_environment()
@@ -29,22 +47,19 @@ def main():
         level = setup.vdd / 2
         edge = 0.5e-9
 
-        waves = run(setup, "power_up", top_body(trim, 32, en_at=EN_AT), setup.temp, setup.vdd, f"{RUN:.3e}",
-                       ["v(clk_out)"], "0.5n")
-        power_up, times, clock = first_period(waves, level, EN_AT + edge)
+        power_up, times, clock = started(setup, "power_up", top_body(trim, 32, en_at=EN_AT), EN_AT + edge, trim)
 
         # phase 1 is clk_out low; drop en at 90% of the third one
         falls = crossings(times, clock, level, False)
         rises = crossings(times, clock, level, True)
         if len(falls) < 3:
-            raise MeasureError(f"{waves}: fewer than three phase 1 intervals")
+            raise MeasureError("power_up: fewer than three phase 1 intervals")
         start = falls[2]
         end = min(time for time in rises if time > start)
         drop = start + 0.9 * (end - start)
         back = drop + OFF_TIME
         body = top_body(trim, 32, en_at=EN_AT, en_drop=drop, en_back=back)
-        waves = run(setup, "re_enable", body, setup.temp, setup.vdd, f"{back + RUN:.3e}", ["v(clk_out)"], "0.5n")
-        again, _, _ = first_period(waves, level, back + edge)
+        again, _, _ = started(setup, "re_enable", body, back + edge, trim)
     except (SimulationError, MeasureError) as error:
         print(f"startup bench failed: {error}", file=sys.stderr)
         return 1
