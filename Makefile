@@ -1,10 +1,11 @@
 BUILD := build
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/surtick_pkg.sv rtl/surtick_code.sv rtl/surtick_ctrl.sv
+MODEL := rtl/surtick_model.sv
 DRAWN := rc_core bias_mirror comparator
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl layout pictures head-model crossings cal-crossings mismatch test signoff clean
+.PHONY: all netlist rtl layout pictures curves head-model crossings cal-crossings sweep-crossings linearity mismatch test signoff clean
 
 all: netlist rtl layout
 
@@ -32,6 +33,13 @@ pictures: $(DRAWN:%=doc/layout_%.png)
 doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
+# the datasheet's curves from the model sweeps and a start-up run at each corner (needs matplotlib)
+curves: all
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/surtick.toml sweep startup --corner $$corner --out $(BUILD)/curves/$$corner || exit 1; \
+	done
+	python3 doc/curves.py $(BUILD)/curves doc
+
 # design runs outside sign-off, each logged under build/
 head-model: all
 	python3 -m surtick.headmodel tt ss_cold | tee $(BUILD)/headmodel.txt
@@ -49,14 +57,25 @@ cal-crossings: all
 	-signoff sim benches/crossings.toml cal --corner ss_low_rc --out $(BUILD)/crossings/cal_ss_low_rc
 	-signoff sim benches/crossings.toml cal --corner ff_high_rc --out $(BUILD)/crossings/cal_ff_high_rc
 
+sweep-crossings: all
+	-signoff sim benches/crossings.toml sweep --corner ss_low_rc --out $(BUILD)/crossings/sweep_ss_low_rc
+	-signoff sim benches/crossings.toml sweep --corner ff_high_rc --out $(BUILD)/crossings/sweep_ff_high_rc
+
+linearity: all
+	signoff sim benches/crossings.toml linearity --corner tt,ss_cold,ff_hot --out $(BUILD)/linearity
+
 mismatch: all
 	signoff sim signoff/surtick.toml cal --corner tt --samples 8 -j 4 --out $(BUILD)/mismatch
 
-rtl: $(BUILD)/rtl/surtick_ctrl.vvp $(BUILD)/rtl/code_eval.vvp
+rtl: $(BUILD)/rtl/surtick_ctrl.vvp $(BUILD)/rtl/code_eval.vvp $(BUILD)/rtl/model_tb.vvp
 
 $(BUILD)/rtl/surtick_ctrl.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s surtick_ctrl -o $@ $(RTL)
+
+$(BUILD)/rtl/model_tb.vvp: $(RTL) $(MODEL) benches/model_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s model_tb -o $@ $(RTL) $(MODEL) benches/model_tb.sv
 
 $(BUILD)/rtl/code_eval.vvp: $(RTL) benches/code_eval.sv
 	mkdir -p $(@D)

@@ -281,6 +281,62 @@ Osc bench too short at a crossing
    and has since been cut to 1.5 us with 0.6 us of settling, once the
    cascode bias settled faster (see Slow cascode bias).
 
+Controller
+----------
+
+en_cal edge just before done
+   An en_cal edge sampled in the last two periods before done reached the
+   sequencer through the two-flop synchronizer after it had returned to
+   Idle, and started a second calibration, so done fell one or two periods
+   after rising and the code went back to 32 (logic bench, edges after clk
+   edges 45 and 46). The edge is now dropped when the sequencer was busy in
+   either of the two periods before it arrives.
+
+Rounding near a half
+   The code arithmetic divided through a 32-bit reciprocal of
+   256 (N0 + T0), which read a step just under a half as above it. A search
+   over every trim, slope and count difference found 202 combinations whose
+   code was one too high, none of them at the design slope (logic bench case
+   trim 55, slope 73, count 43 above count27: exact step 10.49998, code 43
+   against 42). The reciprocal now has 40 fraction bits, and the search finds
+   none.
+
+Real-number model
+-----------------
+
+Model clock before the first calibration
+   The model bench held en low from time zero without an edge, so the
+   controller never reset and its code stayed unknown. The model then left
+   the fine bank out of the side's capacitance, and the tester procedure on
+   the model found trim 96 at tt against 80 on transistors. The bench now
+   drops en at 1 ns.
+
+Bank plates floating in a block bench
+   The first ramp bench started with en high at its operating point, where
+   the plates of the bank bits that are off float at whatever the solver
+   gives them. Side 1's ramp time then crept up by 0.4 ns over a
+   microsecond. The block benches now raise en at 20 ns, as the product
+   does, and the ramps settle within 0.3 us.
+
+Swap interval of the ramp bench
+   With the phases swapped every 1.3 half periods the ramp node overshot
+   Vref, R's new node started higher than in the oscillator, and the ramp
+   time came out 0.1 ns long, so the model's clock was 0.26% slow at tt.
+   A first short ramp run now finds the ramp time, and the phases then swap
+   at the ramp time plus the loop delay (0.07% at tt).
+
+Side capacitance over temperature
+   Taking the ramp time at -20 and 85 C as R(T) times the 27 C capacitance
+   left the model 0.26% fast at 85 C (cal bench, tt, extracted core),
+   because the side's capacitance grows by 0.33% from 27 to 85 C with its
+   switches' junctions. Ramp runs at -20 and 85 C now give the capacitance's
+   change, and the model agrees within 0.10% at tt.
+
+Loop delay load
+   An extracted rc_core on each phase of the loop-delay bench made the run
+   take 54 s. Its gates alone, with the phase wiring read from the
+   extracted netlist, give the delay within 0.015 ns in 6 s.
+
 Sign-off time
 -------------
 
@@ -295,3 +351,16 @@ Extracted whole-circuit runs
    started last. The cal bench now runs two processes per corner. A longer
    maximum time step in the oscillator runs was tried and rejected: at 1 ns
    the frequency moved by 0.06% and at 5 ns by 7%.
+
+Linear solver
+   ngspice 45 uses Sparse 1.3 unless told otherwise. KLU ran the extracted
+   oscillator deck 28% faster with the same periods to 0.003%, so every
+   configuration now sets it. KLU breaks .noise, so the jitter decks select
+   Sparse themselves.
+
+Benches after the faster mirror
+   With the period settled by the third cycle, the oscillator runs settle
+   for 0.5 us and measure 2 periods (3 in the osc deck), the startup bench
+   runs until four edges are expected (and longer only if they are not
+   there), and the loop deck stops 1.8 us after done. The clean-clone run
+   came to 28.8 minutes and 129 CPU-minutes before KLU, against 44.5 and 235.

@@ -108,9 +108,11 @@ plan and the design was changed where the case held.
      - serious
      - The case held. A PTAT ibias gave 1.24% at tt and 1.20% at ss_cold
        after calibration (cal bench, schematic). ibias is therefore specified
-       to stay within 5% of its 27 C value from -20 to 85 C, and the cal
-       bench calibrates at both ends of that range in both directions. Its
-       line in the error budget waits for the budget script.
+       to stay within 5% of its 27 C value from -20 to 85 C. The sweep bench
+       calibrates the model at both ends of that range in both directions
+       with the ring run at each ibias (``temperature_drift_bias``, unmet),
+       and the error budget holds the ibias line. The datasheet asks the
+       SoC for ±1% and gives the model's figures at ±5%.
      - ``temperature_drift_bias`` (cal bench) at every corner.
    * - S4
      - It is undefined whether en_cal already high when en rises starts a
@@ -194,9 +196,9 @@ and their fixes follow. Figures name the run that made them.
      - A recalibration sets the code back to 32 for 47 periods, a step of
        up to 2% at the ends of the range.
      - lesser
-     - Not changed in the controller yet. The datasheet will state the step
-       (listed in ``signoff/pending`` with the datasheet).
-     - The datasheet.
+     - Not changed in the controller. The datasheet states the step under
+       Integration, with the codes that the model gives at -20 and 85 C.
+     - The datasheet, and the logic bench's restart cases.
    * - V8
      - rc_core's comments ran to paragraphs, and command benches opened
        with docstrings that listed their steps.

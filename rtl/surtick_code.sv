@@ -11,14 +11,16 @@ module surtick_code #(
     output logic [5:0]  code
 );
 
-    // 1 / (256 (N0 + T0)) as a 32-bit reciprocal, so no divider is built
+    // 1 / (256 (N0 + T0)) as a reciprocal with 40 fraction bits, so no divider is
+    // built; 32 bits misjudged steps that lie within 2^-20 of a half
+    localparam int FractionBits = 40;
     localparam longint Denominator = 256 * (N0 + T0);
-    localparam longint Reciprocal = ((64'd1 << 32) + Denominator / 2) / Denominator;
+    localparam longint Reciprocal = ((64'd1 << FractionBits) + Denominator / 2) / Denominator;
 
     logic signed [12:0] difference;
     logic        [9:0]  scale;
     logic signed [35:0] product;
-    logic signed [55:0] scaled;
+    logic signed [63:0] scaled;
     logic signed [23:0] step;
     logic signed [24:0] sum;
     logic [5:0] low_bits;
@@ -27,9 +29,9 @@ module surtick_code #(
     assign scale = 10'(N0) + 10'(trim);
     assign product = 36'($signed(slope) * difference) * $signed({1'b0, scale});
 
-    // round half up, then drop the 32 fraction bits
-    assign scaled = 56'(product) * $signed({1'b0, 32'(Reciprocal)}) + (56'sd1 <<< 31);
-    assign step = 24'(scaled >>> 32);
+    // round half up, then drop the fraction bits
+    assign scaled = 64'(product) * $signed({1'b0, 28'(Reciprocal)}) + (64'sd1 <<< (FractionBits - 1));
+    assign step = 24'(scaled >>> FractionBits);
     assign sum = 25'sd32 + 25'(step);
     assign low_bits = sum[5:0];
 

@@ -32,6 +32,7 @@ module surtick_ctrl #(
     state_t state;
     logic [5:0] periods;
     logic [2:0] request;
+    logic [1:0] busy;
     logic start;
 
     logic [1:0] window_sync;
@@ -47,7 +48,15 @@ module surtick_ctrl #(
         else
             request <= {request[1:0], en_cal};
 
-    assign start = request[1] && !request[2];
+    // an edge reaches start two periods after it is sampled, so it is dropped
+    // if the sequencer was busy then; edges during a calibration are ignored
+    always_ff @(posedge clk or negedge en)
+        if (!en)
+            busy <= 2'b00;
+        else
+            busy <= {busy[0], state != Idle};
+
+    assign start = request[1] && !request[2] && !busy[0] && !busy[1];
 
     // sequencer
     always_ff @(posedge clk or negedge en)

@@ -1,10 +1,11 @@
 """Command bench: the tester procedure at 27 C and 1.8 V, then calibration at
--20, 27 and 85 C, at 1.62 and 1.98 V, and with ibias at the ends of its
-permitted change over temperature.
+-20, 27 and 85 C and at 1.62 and 1.98 V, and the real-number model's
+calibrated frequency at -20, 27 and 85 C against the transistors'.
 
 Each count is taken from a sensing-path run and an oscillator run at code 32
 at the same condition (the loop bench runs both together with the real
 controller), and each code from the controller's own arithmetic in Icarus.
+The model takes its parameters from block runs of this bench (surtick.model).
 """
 
 import math
@@ -12,6 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
+from . import model
 from .clock import oscillator, sensor
 from .design import DESIGN_SLOPE, controller_code, rtl_parameter
 from .measure import worst_deviation_pct
@@ -20,29 +22,22 @@ from .tester import SearchError, count_search
 from .trim import search
 
 WORKERS = 1
-BIAS_CHANGE = 0.05
 
 
 class Condition(NamedTuple):
     temp: float
     vdd: float
-    bias_step: int = 0
-
-    @property
-    def bias(self):
-        return BIAS * (1 + BIAS_CHANGE * self.bias_step)
 
     @property
     def label(self):
-        return f"{self.temp:g}C_{self.vdd:g}V" + {0: "", 1: "_bias_high", -1: "_bias_low"}[self.bias_step]
+        return f"{self.temp:g}C_{self.vdd:g}V"
 
 
 NOMINAL = Condition(27.0, 1.8)
 COLD, HOT = Condition(-20.0, 1.8), Condition(85.0, 1.8)
 LOW, HIGH = Condition(27.0, 1.62), Condition(27.0, 1.98)
-RISING = (Condition(-20.0, 1.8, -1), Condition(85.0, 1.8, 1))
-FALLING = (Condition(-20.0, 1.8, 1), Condition(85.0, 1.8, -1))
-CONDITIONS = (NOMINAL, COLD, HOT, LOW, HIGH, *RISING, *FALLING)
+CONDITIONS = (NOMINAL, COLD, HOT, LOW, HIGH)
+TEMPERATURES = (COLD, NOMINAL, HOT)
 
 
 def best_slope(raw, counts, count27, fine_step, scale):
@@ -61,14 +56,13 @@ def calibrate(setup):
     with ThreadPoolExecutor(WORKERS) as pool:
         # the sensor runs need no trim, so they go alongside the trim search
         ring_runs = {condition: pool.submit(sensor, setup, f"sense_{condition.label}", condition.temp,
-                                            condition.vdd, condition.bias) for condition in CONDITIONS}
+                                            condition.vdd) for condition in CONDITIONS}
         trim, nominal_hz, _ = search(setup)
         # every later run stays within a few percent of the trimmed period
         period = 1.1 / nominal_hz
         raw_runs = {condition: pool.submit(oscillator, setup, f"raw_{condition.label}", trim, 32, condition.temp,
-                                           condition.vdd, condition.bias, period)
+                                           condition.vdd, BIAS, period)
                     for condition in CONDITIONS if condition != NOMINAL}
-        step_run = pool.submit(oscillator, setup, "fine_step", trim, 40, NOMINAL.temp, NOMINAL.vdd, BIAS, period)
         rings = {condition: run.result() for condition, run in ring_runs.items()}
         raw = {condition: run.result() for condition, run in raw_runs.items()} | {NOMINAL: nominal_hz}
 
@@ -87,11 +81,19 @@ def calibrate(setup):
             if code == 32:
                 return raw[condition]
             return oscillator(setup, f"cal_{condition.label}_code{code}", trim, code, condition.temp,
-                              condition.vdd, condition.bias, period)
+                              condition.vdd, BIAS, period)
 
         final = dict(zip(points, pool.map(calibrated, points)))
-        fine_step = (step_run.result() / nominal_hz - 1) / 8
-    return trim, count27, band, counts, codes, raw, final, fine_step
+
+    # the model at the transistors' trim and stored count, its own counts and codes
+    parameters = model.block_parameters(setup, trim, False, [(condition.temp, 1.8) for condition in TEMPERATURES],
+                                        {condition.temp: rings[condition] for condition in TEMPERATURES})
+    modelled = {condition: model.calibrations(parameters, trim, DESIGN_SLOPE, count27, condition.temp, 1.8)
+                for condition in TEMPERATURES}
+    # one fine code's share of the half period at 27 C, from the ramp runs
+    fine_step = -sum(parameters.ramp_bits_code.values()) / 63 / (parameters.ramp(trim, 32)
+                                                                 + parameters.delay(27.0, 1.8))
+    return trim, count27, band, counts, codes, raw, final, fine_step, modelled
 
 
 def drift_pct(final, codes, conditions):
@@ -105,7 +107,7 @@ def drift_pct(final, codes, conditions):
 def main():
     try:
         setup = Setup.from_environment()
-        trim, count27, band, counts, codes, raw, final, fine_step = calibrate(setup)
+        trim, count27, band, counts, codes, raw, final, fine_step, modelled = calibrate(setup)
     except (SimulationError, SearchError) as error:
         print(f"cal bench failed: {error}", file=sys.stderr)
         return 1
@@ -131,7 +133,13 @@ def main():
     print(f"best_slope = {best_slope(raw, counts, count27, fine_step, scale):.2f}")
     print(f"temp_drift_pct = {drift_pct(final, codes, (COLD, HOT)):.4f}")
     print(f"supply_drift_pct = {drift_pct(final, codes, (LOW, HIGH)):.4f}")
-    print(f"bias_drift_pct = {drift_pct(final, codes, (*RISING, *FALLING)):.4f}")
+    errors = []
+    for condition in TEMPERATURES:
+        for (count, code, frequency), transistor_code in zip(modelled[condition], codes[condition]):
+            errors.append(abs(frequency / final[(condition, transistor_code)] - 1) * 100)
+            print(f"model {condition.label}: count {count}, code {code}, {frequency / 1e6:.5f} MHz against "
+                  f"code {transistor_code} {final[(condition, transistor_code)] / 1e6:.5f} MHz", file=sys.stderr)
+    print(f"model_error_pct = {max(errors):.4f}")
     return 0
 
 

@@ -50,11 +50,13 @@ def logic_sources(levels, supply="vsupply"):
     return "\n".join(lines)
 
 
-def run(setup, name, body, temp, vdd, stop, waves, step):
-    """One transient of the analog top. Returns the path of its wrdata file.
+def run(setup, name, body, temp, vdd, stop, waves, step, analysis=None):
+    """One transient of the analog top, or the analysis given. Returns the
+    path of its wrdata file.
 
     The header's .temp is overridden here, and the supply is the deck's own
-    vsupply, so the log is checked for the temperature that was asked.
+    vsupply, so the log is checked for the temperature that was asked (the
+    first of a dc sweep of temp).
     """
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -63,14 +65,14 @@ def run(setup, name, body, temp, vdd, stop, waves, step):
     deck.write_text(
         f"* {name} at {setup.corner}, {vdd} V, {temp} C\n"
         f".include {setup.header}\n"
-        f".temp {temp}\n"
+        f".temp {temp[0] if isinstance(temp, (list, tuple)) else temp}\n"
         f".param vsupply={vdd}\n"
         f".include {setup.netlist}\n"
         f".include {TOP}\n"
         f"{body}\n"
         ".control\n"
         "set num_threads=1\n"
-        f"tran {step} {stop}\n"
+        f"{analysis or f'tran {step} {stop}'}\n"
         f"wrdata {wave_file} {' '.join(waves)}\n"
         "rusage time\n"
         ".endc\n"
@@ -82,7 +84,9 @@ def run(setup, name, body, temp, vdd, stop, waves, step):
     if done.returncode or bad:
         raise SimulationError(f"{folder}/run.log: {bad[0] if bad else 'ngspice exit ' + str(done.returncode)}")
     temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-0-9.]+)", log)}
-    if temps != {float(temp)}:
+    # a dc sweep of temp reports its first temperature only; its caller checks the sweep's points
+    asked = {float(temp[0])} if isinstance(temp, (list, tuple)) else {float(temp)}
+    if temps != asked:
         raise SimulationError(f"{folder}/run.log: ran at {sorted(temps)} C, {temp} C asked")
     if not wave_file.is_file():
         raise SimulationError(f"{folder}: ngspice wrote no waveform")

@@ -10,9 +10,9 @@ from .spice import Setup, SimulationError, run, top_body
 
 EN_AT = 100e-9
 OFF_TIME = 50e-9
-# a start within 0.4 us shows four edges in the short run; a slower one is
+# a start within 0.35 us shows four edges in the short run; a slower one is
 # run again for as long as the 2 us row needs
-SHORT_START = 0.4e-6
+SHORT_START = 0.35e-6
 LONG_START = 2.1e-6
 
 
@@ -31,7 +31,7 @@ def started(setup, name, body, since, trim):
     they are not there. Returns (first period, times, clock)."""
     level = setup.vdd / 2
     for allowance in (SHORT_START, LONG_START):
-        stop = since + allowance + 4.5 * expected_period(trim)
+        stop = since + allowance + 3.5 * expected_period(trim)
         waves = run(setup, name, body, setup.temp, setup.vdd, f"{stop:.3e}", ["v(clk_out)"], "0.5n")
         try:
             return first_period(waves, level, since)
