@@ -5,7 +5,7 @@ MODEL := rtl/surtick_model.sv
 DRAWN := rc_core bias_mirror comparator
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl layout pictures curves head-model crossings cal-crossings sweep-crossings linearity mismatch test signoff clean
+.PHONY: all netlist rtl layout pictures curves jitter head-model crossings cal-crossings sweep-crossings linearity mismatch test signoff clean
 
 all: netlist rtl layout
 
@@ -40,11 +40,24 @@ curves: all
 	done
 	python3 doc/curves.py $(BUILD)/curves doc
 
+# the jitter estimate from .noise at tt, 27 C, 1.8 V, on Sparse 1.3 because KLU refuses .noise
+jitter: all
+	mkdir -p $(BUILD)/jitter
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(BUILD)/jitter/.spiceinit
+	for deck in jitter jitter_resistor; do \
+	  { printf '* %s at tt, 1.8 V, 27 C\n.lib %s tt\n.temp 27\n.param vdd=1.8\n' $$deck $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice; \
+	    tail -n +2 benches/$$deck.sp | sed 's|\$$ROOT|$(CURDIR)|g'; } > $(BUILD)/jitter/$$deck.sp; \
+	  (cd $(BUILD)/jitter && ngspice -b $$deck.sp > $$deck.log 2>&1) || { tail -20 $(BUILD)/jitter/$$deck.log; exit 1; }; \
+	  grep -q 'Using SPARSE' $(BUILD)/jitter/$$deck.log || { echo "$$deck: not run on Sparse 1.3"; exit 1; }; \
+	  grep -E '^[a-z_]+ = ' $(BUILD)/jitter/$$deck.log | tee $(BUILD)/jitter/$$deck.txt; \
+	  ! grep -qE ' = *$$' $(BUILD)/jitter/$$deck.txt || { echo "$$deck: missing results"; exit 1; }; \
+	done
+
 # design runs outside sign-off, each logged under build/
 head-model: all
 	python3 -m surtick.headmodel tt ss_cold | tee $(BUILD)/headmodel.txt
 
-CROSS := signoff sim benches/crossings.toml mirror comparator coarse regulator osc startup --samples 0
+CROSS := signoff sim benches/crossings.toml mirror comparator coarse regulator osc_crossing startup --samples 0
 
 crossings: all
 	-$(CROSS) --corner ff_hot --at temp=85 --at vdd=1.62 --out $(BUILD)/crossings/ff_hot_1v62

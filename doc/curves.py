@@ -69,7 +69,7 @@ def supply(found, out):
     axes.axhspan(-0.75, 0.75, color="0.92", zorder=0)
     axes.set_xlabel("supply (V)")
     axes.set_ylabel("f / f(1.8 V) - 1 (%)")
-    axes.set_title("calibrated at 27 C, model", fontsize=9)
+    axes.set_title("calibrated at 27 C, model (ramp time held at its 1.8 V value)", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "curve_supply.png", dpi=100)

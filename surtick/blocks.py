@@ -118,14 +118,15 @@ def ramp_times(setup, name, configs, interval, temp=27.0, vdd=None):
     if len(swaps) % 2 == 0:
         swaps.append(swaps[-1] + interval)
     first = len(swaps)
-    # base: side 1, side 2, side 1, side 2; then side 2 (pins change) and side 1 for each other config
-    # a run of the base alone stops after one ramp on each side
+    # base: side 1, side 2, side 1, side 2, then a side 1 ramp that is not used; then side 2
+    # (pins change) and side 1 for each other config; a run of the base alone stops after
+    # one ramp on each side
     measured = 4 if len(configs) > 1 else 2
-    last = first + 2 * len(configs) if len(configs) > 1 else first + 1
+    last = first + 2 * len(configs) + 2 if len(configs) > 1 else first + 1
     swaps += [swaps[-1] + index * interval for index in range(1, last - first + 2)]
     schedule = [(0.0, *configs[0])]
     for number, config in enumerate(configs[1:]):
-        change = swaps[first + 3 + 2 * number] + interval / 2
+        change = swaps[first + 5 + 2 * number] + interval / 2
         schedule.append((change, *config))
 
     # phi1 until the first swap, then alternate; cmp high moves the latch to phi2
@@ -183,7 +184,7 @@ def ramp_times(setup, name, configs, interval, temp=27.0, vdd=None):
         if sides != {1, 2}:
             raise MeasureError("base ramps did not cover both sides")
         for number in range(len(configs) - 1):
-            swap = first + 4 + 2 * number
+            swap = first + 6 + 2 * number
             if side_at(swap) != 1:
                 raise MeasureError("a config ramp fell on side 2")
             results.append(ramp(1, swaps[swap] - EDGE))

@@ -32,7 +32,7 @@ def oscillator(setup, name, trim, code, temp, vdd, bias=BIAS, period=None):
         raise SimulationError(f"{wave_file}: {error}") from None
 
 
-def sensor(setup, name, temp, vdd, bias=BIAS, span=0.6e-6):
+def sensor(setup, name, temp, vdd, bias=BIAS, span=0.35e-6):
     """Ring frequency (Hz) of the sensing path alone, with the bias mirror
     that feeds its stack, after the regulator has settled."""
     body = "\n".join([
@@ -46,7 +46,8 @@ def sensor(setup, name, temp, vdd, bias=BIAS, span=0.6e-6):
         "x_load_b ib 0 sky130_fd_pr__res_generic_po w=1 l=612",
         "x_ring_load ring_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1",
     ])
-    start = 0.4e-6
+    # the ring's frequency settles within 0.01% by 0.2 us at tt
+    start = 0.25e-6
     wave_file = run(setup, name, body, temp, vdd, f"{start + span:.4e}", ["v(ring_clk)"], "0.2n")
     try:
         times, ring = read_waveform(wave_file)

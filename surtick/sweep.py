@@ -1,10 +1,10 @@
 """Command bench: the real-number model with the controller over temperature,
 supply and ibias at one corner, with the tester procedure run on the model.
 
-Parameters come from block runs at the corner (surtick.model). Temperature
-runs from -20 to 85 C in 5 K steps at 1.8 V, supply from 1.62 to 1.98 V in
-0.06 V steps at 27 C, and ibias moves 5% either way at -20 and 85 C; every
-point is calibrated at each window phase.
+Parameters come from block runs at the corner (surtick.model), with every
+fine bit and the coarse bank taken as linear from one step. Temperature runs from -20 to 85 C in 5 K steps at 1.8 V, supply
+from 1.62 to 1.98 V in 0.06 V steps at 27 C, and ibias moves 5% either way
+at -20 and 85 C; every point is calibrated at each window phase.
 """
 
 import json

@@ -1,0 +1,233 @@
+surtick datasheet
+=================
+
+surtick is an 8 MHz RC relaxation-oscillator clock for SKY130, meant to
+replace a crystal for sampling and system timing in a wearable biosensor
+SoC. A chopped RC core sets the period, a coarse capacitor bank is trimmed
+once at test, and a fine bank is set once after power-up by a small
+controller that reads temperature from an inverter ring. The clock holds
+its 27 C frequency within the limits below from -20 to 85 C on a 1.62 to
+1.98 V supply, except where the tables say that a figure is missed.
+
+Every figure names its run and says whether it comes from the real-number
+model, the schematic or the extracted layout. "Extracted" means rc_core,
+bias_mirror and comparator extracted from their layout (capacitance only),
+with phase_latch, sense_regulator and sense_ring as schematics.
+
+Block diagram
+-------------
+
+::
+
+   ibias ─► bias_mirror ─ia,ib─► rc_core ─na,nb─► comparator ─cmp─► phase_latch ─► clk_out
+                │                 ▲  ▲  ▲                               │
+                │        trim[7:0] code[5:0] phi1,phi2 ◄────────────────┘
+                └─istack─► sense_regulator ─vreg─► sense_ring ─ring_clk─► surtick_ctrl
+                                ▲ ring_en ◄───────────────────────────────┘  ▲ clk, en, en_cal,
+                                                                            trim, slope, count27
+
+Two equal currents from bias_mirror feed the comparator inputs na and nb.
+In one phase the resistor hangs on na and sets Vref = IA·R while a
+capacitor side ramps on nb; when nb crosses na the phase latch swaps the
+chopper switches, the ramped side is reset and the other side ramps on na
+against R on nb. The current ratio and the comparator's offset cancel to
+first order, and
+
+.. math::
+
+   f = \frac{1}{2 R C + 2 \tau}
+
+with C one side's capacitance and τ the loop delay from the crossing to the
+swap. A calibration counts ring cycles over 32 clock periods and sets
+
+.. math::
+
+   code = \mathrm{clamp}\left(32 + \mathrm{round}\left(slope \cdot (count - count27)
+          \cdot \frac{N_0 + trim}{256 (N_0 + T_0)}\right), 0, 63\right)
+
+with N0 = 94 and T0 = 80. It then latches the code, raises done and turns
+the ring off.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.8 V (1.62 to 1.98 V), core
+   * - vdds
+     - supply
+     - sensing path supply; joined to vdd in the SoC and kept as its own pin so that the sensing current can be measured
+   * - vss
+     - ground
+     -
+   * - ibias
+     - input
+     - 10 uA into the pin from the SoC's reference (see Integration)
+   * - en
+     - input
+     - high runs the oscillator; low powers it down, discharges both sides and resets the controller
+   * - en_cal
+     - input
+     - a rising edge, or a high level when en rises, starts one calibration; edges during a calibration are ignored
+   * - trim[7:0]
+     - input, static
+     - coarse trim, also read by the controller
+   * - slope[9:0]
+     - input, static
+     - signed slope in codes per count at the typical trim, two's complement with 8 fraction bits; the design value is 87 (0.340 codes per count)
+   * - count27[11:0]
+     - input, static
+     - ring count stored at 27 C
+   * - clk_out
+     - output
+     - the clock, 8.00 MHz after trim
+   * - code[5:0]
+     - output
+     - fine code in use
+   * - done
+     - output
+     - set when the code is latched; cleared by the next calibration or by en low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd, vdds
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - ibias
+     -
+     - 10
+     -
+     - uA
+   * - ibias change from its 27 C value over temperature (see Integration)
+     -
+     -
+     - ±1
+     - %
+   * - clk_out load (clock tree input)
+     -
+     - 50
+     -
+     - fF
+
+Tester procedure
+----------------
+
+Each part is trimmed and its stored count found once, at 27 C and 1.8 V,
+with en high and the fine code at its reset value of 32.
+
+1. Coarse trim. The tester writes trim, measures clk_out's frequency and
+   moves trim by secant steps on the period, which is close to linear in
+   trim, until two adjacent codes bracket 8.00 MHz; the one nearer 8.00 MHz
+   is stored. The search starts at the typical trim of 80 and needs three to
+   five measurements (trim bench at tt, ss_cold and ff_hot). One coarse step
+   is 0.49% to 0.55% of the period, so the trimmed clock lies within
+   ±0.28% of 8.00 MHz.
+2. Stored count. With the stored trim and the design slope on the pins, the
+   tester writes an estimate to count27, raises en_cal, waits for done and
+   reads code. The estimate moves against the code's offset from 32 until
+   the code reads 32; both edges of the band of estimates that read 32 are
+   then found by doubling steps and bisection, and their midpoint is
+   stored. The band is three to five counts wide, and the search takes 19
+   to 22 calibrations (the tester code on the counts of tt, ss_cold and
+   ff_hot).
+
+The tester needs a frequency counter on clk_out (0.01% in 1 ms of gate
+time, 8,000 periods), the 10 uA ibias, and write access to trim and count27
+in the part's non-volatile memory. One calibration lasts 46 clock periods
+(5.75 us), so the stored count takes about 0.13 ms, and with five 1 ms
+frequency measurements the whole procedure takes under 10 ms of tester time
+per part. ``surtick/tester.py`` holds both searches as the benches run them.
+
+Integration
+-----------
+
+ibias
+   10 uA sunk into the pin from the SoC's reference. The oscillator's period
+   does not depend on its value to first order, but the sensing ring's
+   count does, through the diode stack that sets the ring's supply: 5% of
+   change moves the count by 10 to 14, three to six codes. The SoC's
+   reference must hold ibias within ±1% of its 27 C value from -20 to 85 C;
+   at ±5% the calibrated drift grows to the figures in the table below. The
+   current still flows into the input diode while en is low, so the SoC
+   turns its reference off to save it.
+
+vdds
+   Joined to vdd in the SoC. It is a pin of its own so that the sensing
+   path's current (under 0.1 uA after calibration) can be measured.
+
+en and en_cal
+   clk_out's first full period ends within 0.35 us of en rising. en_cal is
+   synchronized to clk_out, so its pulse must last at least one clock period
+   (125 ns). A rising edge of en_cal, or en_cal high when en rises, starts
+   one calibration; done rises 46 periods later and stays high until the
+   next calibration starts or en falls. Edges of en_cal during a calibration
+   are ignored. en low resets the controller, and the code returns to 32.
+
+Recalibration
+   A calibration sets the code to 32 for its 46 periods and then to the new
+   code. On a part running away from 27 C the clock therefore steps by the
+   old code's offset from 32, 0.25% a code, for 5.75 us and back: about 3%
+   (12 codes) at -20 C and 3.5% (14 codes) at 85 C at tt. A system that
+   cannot tolerate the step recalibrates only while the clock is not used
+   for timing.
+
+Jitter (estimate)
+-----------------
+
+The figures below are an estimate from a small-signal .noise analysis at
+the comparator's trip point (``make jitter``, tt, 27 C, 1.8 V, schematic
+blocks), not a measurement: ngspice has no periodic noise analysis and its
+devices are silent in transient. The deck holds the bias mirror, the core's
+resistor path and side, and the comparator at the crossing, with a small
+source that cancels the comparator's offset and serves as the noise input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - input-referred noise, 10 kHz to 140 MHz
+     - 691 uV rms
+   * - of which the core resistor
+     - 155 uV rms
+   * - ramp slope at the crossing (10 uA into 2.1 pF)
+     - 4.78 mV/ns
+   * - timing noise of one crossing
+     - 145 ps rms
+   * - period jitter, two independent crossings
+     - 205 ps rms (0.16% of the period)
+
+The band ends at 140 MHz, the noise bandwidth that transient runs with an
+added white noise of known density gave for the overdriven comparator on
+this ramp (131 to 152 MHz). Ending it at the comparator's 10 MHz
+small-signal bandwidth would give 61 ps a crossing. The ramp current's own
+noise (about 230 uV) and the side's reset noise (about 44 uV) are not in the
+figure and would raise it to about 153 ps a crossing. The kit gives the poly
+resistors thermal noise only: a single res_high_po segment's integrated
+noise equals 4kTR over its band (ratio 1.000, ``benches/jitter_resistor.sp``),
+and its 1/f share is zero, which real poly does not promise. The
+comparator's load mirror carries most of the noise (70% of the power with
+the input pair), the bias mirror 25% and the resistor 5%.

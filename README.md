@@ -25,12 +25,31 @@ Magic Tcl scripts in `layout/`, and each has its own sign-off configuration
 `signoff/comparator.toml`) with a bench of its own. `doc/` holds the design
 review, the design notes and a picture of each drawn block.
 
-`make` builds every view under `build/`: the top netlist in `build/xschem/`,
-the controller in `build/rtl/` and the GDS of the drawn blocks in
-`build/layout/`. signoff extracts the drawn blocks (capacitance only) into
-`build/signoff/NAME/` when it runs, and every row of
-`signoff/surtick.toml` then simulates the extracted rc_core, bias_mirror and
-comparator with the other blocks as schematics.
+## Getting started
+
+The first command builds every view and shows the clock running: one
+oscillator run at tt, 27 C and 1.8 V on the extracted core, which prints
+the frequency (untrimmed, typical trim), the duty cycle and the supply
+current in about a minute.
+
+    make && signoff sim signoff/surtick.toml osc --corner tt --samples 0
+
+The second runs the tests of the Python and SystemVerilog product code
+(measurement, tester, budget, logic bench parsing):
+
+    make test
+
+The third is the whole sign-off, as CI runs it (about half an hour on 8
+cores):
+
+    .ci/run
+
+`make` puts the top netlist in `build/xschem/`, the controller and the
+model's testbench in `build/rtl/` and the GDS of the drawn blocks in
+`build/layout/`. signoff extracts the drawn blocks (capacitance only) when
+it runs, into `build/signoff/NAME/`, and every row of `signoff/surtick.toml`
+then simulates the extracted rc_core, bias_mirror and comparator with the
+other blocks as schematics. The datasheet is `doc/datasheet.rst`.
 
 ## Operation
 
