@@ -32,7 +32,7 @@ def oscillator(setup, name, trim, code, temp, vdd, bias=BIAS, period=None):
         raise SimulationError(f"{wave_file}: {error}") from None
 
 
-def sensor(setup, name, temp, vdd, bias=BIAS, span=0.35e-6):
+def sensor(setup, name, temp, vdd, bias=BIAS, span=0.5e-6):
     """Ring frequency (Hz) of the sensing path alone, with the bias mirror
     that feeds its stack, after the regulator has settled."""
     body = "\n".join([

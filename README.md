@@ -183,8 +183,9 @@ them.
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`), together with ngspice 45 with d_cosim, Icarus Verilog,
-xschem, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
+xschem, Magic, Netgen, KLayout, Yosys and OpenROAD-flow-scripts (under
+`FLOW_HOME`, for the controller's flow), jq, and the SKY130 PDK under
+`PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the list of open items, `signoff/pending`.
 
 Build and run the whole sign-off:
@@ -203,4 +204,8 @@ Design runs outside the sign-off, each logged under `build/`:
 | `make crossings` | the drawn blocks' benches and the osc, regulator and startup benches at ff 85 C 1.62 V, ss 85 C 1.62 V, ff -20 C 1.98 V, and with the passives against the transistors (ss with low R and C, ff with high R and C) at -20 and 85 C |
 | `make cal-crossings` | the whole cal procedure at both passives-against-transistors pairings |
 | `make mismatch` | the tester procedure and calibration on 8 fixed-seed mismatch samples at tt |
+| `make sweep-crossings` | the model's sweeps at both passives-against-transistors pairings |
+| `make linearity` | every trim and fine code of the extracted banks, from one ramp run that toggles each bit, at tt, ss_cold and ff_hot |
+| `make jitter` | the jitter estimate from .noise at tt (`benches/jitter.sp`) and the check that the poly resistors make noise |
+| `make curves` | the datasheet's curves in `doc/` from the model's sweeps and a start-up run at each corner (needs matplotlib) |
 | `make pictures` | the layout pictures in `doc/` |
