@@ -33,10 +33,11 @@ pictures: $(DRAWN:%=doc/layout_%.png)
 doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
-# the datasheet's curves from the model sweeps and a start-up run at each corner (needs matplotlib)
+# the datasheet's curves from the model sweeps and a start-up run at each corner (needs matplotlib);
+# signoff sim exits non-zero on a missed row, so curves.py checks that every record is there
 curves: all
 	for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/surtick.toml sweep startup --corner $$corner --out $(BUILD)/curves/$$corner || exit 1; \
+		signoff sim signoff/surtick.toml sweep startup --corner $$corner --out $(BUILD)/curves/$$corner; \
 	done
 	python3 doc/curves.py $(BUILD)/curves doc
 

@@ -132,6 +132,337 @@ Operating conditions
      -
      - fF
 
+Electrical characteristics
+--------------------------
+
+Figures are from the clean-clone sign-off run on commit 291ca1e
+(``signoff run signoff/surtick.toml`` through ``.ci/run``): "ext" on the
+extracted core, "model" from the sweep bench's real-number model with the
+controller, its parameters from block runs of the extracted core at the
+same corner. Figures in bold miss their limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 12 12 12 14
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - frequency after trim at 27 C, 1.8 V, error against 8.00 MHz (%)
+     - ±0.5
+     - -0.21
+     - -0.31
+     - +0.12
+     - ext, trim bench
+   * - calibrated drift from -20 to 85 C at 1.8 V (%)
+     - 1.0
+     - 0.70
+     - 0.95
+     - **1.06**
+     - ext, cal bench
+   * - the same in 5 K steps at every window phase (%)
+     - 1.0
+     - 0.57
+     - 0.53
+     - **1.13**
+     - model, sweep bench
+   * - the same with ibias 5% below and above its 27 C value (%)
+     - 1.0
+     - **1.74**
+     - **1.51**
+     - **2.17**
+     - model, sweep bench
+   * - calibrated drift from 1.62 to 1.98 V at 27 C (%)
+     - 0.75
+     - 0.06
+     - 0.17
+     - 0.07
+     - ext, cal bench
+   * - model against transistors, calibrated, -20, 27, 85 C (%)
+     - 0.3
+     - 0.11
+     - 0.09
+     - 0.22
+     - ext and model, cal bench
+   * - raw drift at -20 / 85 C, before calibration (%)
+     -
+     - +2.42 / -3.42
+     - +2.42 / -3.41
+     - +2.40 / -3.38
+     - ext, cal bench
+   * - fine step (% of the period)
+     -
+     - 0.249
+     - 0.342
+     - 0.173
+     - model's block runs, cal bench
+   * - frequency sigma/mean before trim, 30 mismatch samples (%)
+     - 1.5
+     - 0.29
+     -
+     -
+     - ext, osc bench
+   * - supply current, running, calibration off (uA)
+     - 100
+     - 58.2
+     -
+     -
+     - ext, osc bench
+   * - first full period after en, worst of -20 and 85 C (us)
+     - 2.0
+     - 0.24
+     - 0.31
+     - 0.18
+     - ext, startup bench
+   * - calibration time from en_cal to done (periods)
+     - 80
+     - 47
+     - 47
+     - 47
+     - ext, loop bench
+   * - whole loop, frequency after calibration against 8 MHz (%)
+     - ±0.5
+     - +0.007
+     -
+     -
+     - ext, loop bench
+   * - sensing path current after calibration, 85 C (uA)
+     - 0.5
+     -
+     -
+     - 0.096
+     - ext, loop bench
+   * - controller current at 8 MHz, ring stopped (uA)
+     -
+     - 9.3
+     -
+     -
+     - flow's power report, typical library
+   * - period jitter, estimate (ps rms)
+     -
+     - 205
+     -
+     -
+     - .noise estimate, see below
+
+The coarse step is 0.50% (tt), 0.52% (ss_cold) and 0.47% (ff_hot) of the
+period on average; its worst carry (127 to 128) lies 0.32, 0.22 and 0.42
+steps from the mean, and the fine bank's 31 to 32 step 0.36, 0.28 and 0.49
+fine steps from its mean (``make linearity``, model's ramp runs of the
+extracted banks on commit 291ca1e's working tree). rc_core's own rows hold
+the carry steps in the bank's own bench (see the README).
+
+Curves
+------
+
+The curves come from ``make curves`` on the working tree of commit
+291ca1e: the model's sweeps at each corner, and a start-up run of the
+extracted core at tt.
+
+.. image:: curve_temperature.png
+
+.. image:: curve_code.png
+
+.. image:: curve_supply.png
+
+The model's supply sweep holds the ramp time at its 1.8 V value and moves
+only the loop delay with supply, so it reads larger than the transistors'
+figures above (0.22% against 0.06% at tt).
+
+.. image:: curve_startup.png
+
+Drawn core
+----------
+
+rc_core (21,580 um²), bias_mirror (4,369 um²) and comparator (737 um²) are
+drawn in Magic and pass DRC in KLayout and Magic and LVS in Netgen.
+
+.. image:: layout_rc_core.png
+
+.. image:: layout_bias_mirror.png
+
+.. image:: layout_comparator.png
+
+Error budget
+------------
+
+The ±1% of the temperature row is allocated as the plan's budget gives it
+and set against the contributions measured so far (``python3 -m
+surtick.budget doc/budget_measured.toml --partial``). Lines with no
+measurement are printed as such.
+
+
+.. list-table:: Temperature row, ±1.0% of the 27 C value from -20 to 85 C at 1.8 V
+   :header-rows: 1
+   :widths: 40 10 10 30 10
+
+   * - Line
+     - Allocated, %
+     - Worst measured, %
+     - Seen at
+     - Within
+   * - sensor gain spread between corners and parts, 5% of the raw drift
+     - 0.19
+     - not measured
+     -
+     -
+   * - resistor, delay and count curvature left after the straight-line correction
+     - 0.20
+     - not measured
+     -
+     -
+   * - bank quantization, half the largest fine step (0.32% at ss_cold)
+     - 0.16
+     - 0.171
+     - ss_cold (clean-clone sign-off run on commit 291ca1e, extracted core)
+     - no
+   * - head model uncertainty, heads at most 5% of R
+     - 0.10
+     - 0.20
+     - tt (make head-model design run and clean-clone sign-off run on commit 3868676, extracted core)
+     - no
+   * - correction gain error left after the trim factor
+     - 0.10
+     - not measured
+     -
+     -
+   * - sensor resolution, one count at each end of the window
+     - 0.10
+     - not measured
+     -
+     -
+   * - chopping residue and switch charge injection
+     - 0.05
+     - not measured
+     -
+     -
+   * - ibias within 5% of its 27 C value over temperature, through the stack
+     - 0.10
+     - 1.167
+     - tt (clean-clone sign-off run on commit 291ca1e, model from block runs of the extracted core)
+     - no
+   * - comparator delay (its straight part is corrected with the resistor's drift and its bend is in the curvature line)
+     - 0.00
+     -
+     -
+     -
+   * - supply (the row is taken at 1.8 V, and supply has a row of its own)
+     - 0.00
+     -
+     -
+     -
+   * - margin
+     - 0.00
+     -
+     -
+     -
+   * - worst-case sum of the lines, margin included
+     - 1.00
+     - not all measured
+     -
+     -
+   * - root-sum-square of the lines, margin left out
+     - 0.3797
+     - not all measured
+     -
+     -
+   * - the row as measured, against its limit
+     - 1.00
+     - 1.059
+     - ff_hot (clean-clone sign-off run on commit 291ca1e, extracted core)
+     - no
+
+.. list-table:: Supply row, ±0.75% from 1.62 to 1.98 V at 27 C
+   :header-rows: 1
+   :widths: 40 10 10 30 10
+
+   * - Line
+     - Allocated, %
+     - Worst measured, %
+     - Seen at
+     - Within
+   * - comparator delay
+     - 0.20
+     - not measured
+     -
+     -
+   * - one fine code from the sensor through the regulator
+     - 0.36
+     - not measured
+     -
+     -
+   * - mirror and switches
+     - 0.05
+     - not measured
+     -
+     -
+   * - margin
+     - 0.14
+     -
+     -
+     -
+   * - worst-case sum of the lines, margin included
+     - 0.75
+     - not all measured
+     -
+     -
+   * - root-sum-square of the lines, margin left out
+     - 0.4148
+     - not all measured
+     -
+     -
+   * - the row as measured, against its limit
+     - 0.75
+     - 0.172
+     - ss_cold (clean-clone sign-off run on commit 291ca1e, extracted core)
+     - yes
+
+.. list-table:: Trim row, ±0.5% of 8.00 MHz at 27 C and 1.8 V
+   :header-rows: 1
+   :widths: 40 10 10 30 10
+
+   * - Line
+     - Allocated, %
+     - Worst measured, %
+     - Seen at
+     - Within
+   * - half a coarse step
+     - 0.375
+     - 0.259
+     - ss_cold (make linearity on commit 291ca1e, extracted banks)
+     - yes
+   * - margin
+     - 0.125
+     -
+     -
+     -
+   * - worst-case sum of the lines, margin included
+     - 0.50
+     - 0.259
+     -
+     -
+   * - root-sum-square of the lines, margin left out
+     - 0.375
+     - 0.259
+     -
+     -
+   * - the row as measured, against its limit
+     - 0.50
+     - -0.309
+     - ss_cold (clean-clone sign-off run on commit 291ca1e, extracted core)
+     - yes
+
+The budget's tool reports four temperature lines over their allocation:
+ibias at ±5% (the specification of the SoC's reference here is ±1%), the
+bank quantization at ss_cold, the head model uncertainty (a design run of
+the earlier mirror) and the row itself at ff_hot. The gain spread and the
+curvature, which set the miss at ff_hot, have no measurement of their own
+yet; the model's sweep shows them together (see Curves).
+
+
 Tester procedure
 ----------------
 

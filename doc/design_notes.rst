@@ -332,6 +332,20 @@ Side capacitance over temperature
    switches' junctions. Ramp runs at -20 and 85 C now give the capacitance's
    change, and the model agrees within 0.10% at tt.
 
+Bank pins changed during a base ramp
+   The ramp bench changed the bank pins for its first other config in the
+   middle of the fourth base ramp, which it still counted as base. With code
+   33 as that config the error was 0.02 ns, but with code 40 it moved the
+   base ramp by 0.4 ns and the model's sweep from 0.70% to 0.19% at tt. The
+   pins now change only during a side 2 ramp after an unused side 1 ramp.
+
+Sensing window too short
+   Cutting the sensing runs to 0.35 us of counting left 17 ring edges at
+   85 C (about 49 MHz), under the 20 that the measurement needs, and the cal
+   and sweep benches stopped at every corner in a clean-clone run. The
+   window is now 0.5 us after 0.25 us of settling; at ff devices with high R
+   and C, 85 C and ibias 5% low, 19 edges are still too few (design runs).
+
 Loop delay load
    An extracted rc_core on each phase of the loop-delay bench made the run
    take 54 s. Its gates alone, with the phase wiring read from the

@@ -3,9 +3,15 @@ Design runs
 
 These runs are made by make targets outside the sign-off, on the extracted
 rc_core, bias_mirror and comparator with the other blocks as schematics, at
-the design slope of 87, N0 = 94 and T0 = 80. They were run once from the
-working tree of the commit that set those values, and their logs land
-under ``build/``. Failures are recorded as they came.
+the design slope of 87, N0 = 94 and T0 = 80. Their logs land under
+``build/``, and failures are recorded as they came. The head-model,
+crossing, pairing and mismatch runs below were made once from the working
+tree of the commit that set those values (3868676), with the mirror's 2 uA
+reference and its start-up boost, and have not been rerun on the 10 uA
+reference; the sign-off figures of both designs differ by up to 0.37% in
+the temperature row (ss_cold, 0.581% against 0.946%). The model's sweeps at
+the pairings and the banks' linearity record at the end were made on the
+current design.
 
 Original head model
 -------------------
@@ -281,3 +287,82 @@ slope lies far from 87 miss the temperature row. The specification bounds
 the temperature drift at the corners, not over mismatch, but a part with
 such a ring would miss it, and this is recorded with the temperature row in
 ``signoff/pending``.
+
+Model sweeps at the two pairings
+--------------------------------
+
+``make sweep-crossings`` runs the sweep bench (the model with the
+controller, tester procedure on the model, 5 K steps) at ss devices with
+low R and C and at ff devices with high R and C, on the working tree of
+commit 291ca1e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairing
+     - trim, count27
+     - drift over temperature, %
+     - over supply, %
+     - with ibias at ±5%, %
+   * - ss, low R and C
+     - 161, 271
+     - 0.331
+     - 0.368
+     - 1.341
+   * - ff, high R and C
+     - no result
+     - no result
+     - no result
+     - no result
+
+The ff pairing stopped at its first failure: the sensing run at 85 C with
+ibias 5% low made 19 rising ring edges in its 0.5 us window against the 20
+that the bench needs, because the ring runs near 38 MHz there. The bench's
+window, not the circuit, failed; the case is listed in ``signoff/pending``.
+
+Bank linearity
+--------------
+
+``make linearity`` toggles each bank bit alone in one ramp run of the
+extracted core (code 32, trim 80) and builds every trim and fine code from
+the bits' steps, on the working tree of commit 291ca1e. DNL and INL are in
+steps of the bank's mean step. The phases swap at 1.8 times the half
+period so that the top coarse bit's longer ramp still crosses, which moves
+every config's start alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fine step, % of the period
+     - fine DNL, worst (code)
+     - fine INL, worst (code)
+     - coarse step, %
+     - coarse DNL, worst (code)
+     - coarse INL, worst (code)
+   * - tt
+     - 0.248
+     - 0.36 (32)
+     - -0.23 (26)
+     - 0.496
+     - 0.32 (128)
+     - -0.36 (108)
+   * - ss_cold
+     - 0.259
+     - 0.28 (32)
+     - -0.17 (26)
+     - 0.518
+     - 0.22 (128)
+     - 0.26 (147)
+   * - ff_hot
+     - 0.235
+     - 0.49 (32)
+     - -0.31 (26)
+     - 0.471
+     - 0.42 (128)
+     - 0.48 (147)
+
+Every step is positive, so both banks are monotonic at the three corners.
+The fine carry at 32 reads 0.49 LSB at ff_hot here against 0.11 in
+rc_core's own bench, which measures the step against its neighbours rather
+than against the bank's mean.

@@ -70,86 +70,85 @@ It then latches the code, raises done and powers the sensor down.
 ## Results
 
 The extracted column ("ext") is from `signoff run signoff/surtick.toml` in a
-clean clone through `.ci/run` (verdict SIGNOFF OPEN, every failure on the list of
-open items), with rc_core, bias_mirror and comparator extracted from their
-layout (capacitance only) and the other blocks as schematics. The
-schematic column ("sch") is from `signoff sim signoff/surtick.toml trim cal
-osc startup loop regulator --schematic` on the same commit. The corners are
-tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.62 V, -20 C) and
-ff_hot (ff devices, low R and C, 1.98 V, 85 C).
+clean clone through `.ci/run` on commit 291ca1e (verdict SIGNOFF OPEN, every
+failure on the list of open items), with rc_core, bias_mirror and
+comparator extracted from their layout (capacitance only) and the other
+blocks as schematics. The model column ("model") is from the same run: the
+sweep bench's real-number model with the controller, its parameters from
+block runs of the extracted core at the corner. The schematic column
+("sch") is from `signoff sim ... --schematic` on commit 955dcb9, the design
+before the 10 uA mirror reference, and has not been rerun since. The
+corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.62 V,
+-20 C) and ff_hot (ff devices, low R and C, 1.98 V, 85 C).
 
-| row (bench) | limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
-|---|---|---|---|---|---|---|---|
-| trim accuracy, % (trim) | ±0.5 | +0.033 (trim 120) | -0.067 (trim 80) | +0.306 (trim 61) | -0.133 (trim 34) | +0.135 (trim 216) | -0.177 (trim 154) |
-| drift over -20 to 85 C after calibration, % (cal) | 1.0 | 1.112 | 0.697 | 0.351 | 0.581 | 1.334 | 1.079 |
-| the same with ibias ±5% over temperature, % (cal) | 1.0 | 2.118 | 1.448 | 1.208 | 1.410 | 2.413 | 1.840 |
-| drift over 1.62 to 1.98 V after calibration, % (cal) | 0.75 | 0.131 | 0.274 | 0.197 | 0.168 | 0.155 | 0.245 |
-| raw drift at -20 / 85 C, % (cal) |  | +2.33 / -3.33 | +2.43 / -3.41 | +2.35 / -3.34 | +2.43 / -3.41 | +2.26 / -3.27 | +2.41 / -3.40 |
-| best slope at the corner, LSB (cal) |  | 74.00 | 84.50 | 90.50 | 103.50 | 78.75 | 91.50 |
-| count at -20 / 27 / 85 C (cal) |  | 278 / 243 / 208 | 278 / 243 / 208 | 271 / 246 / 214 | 272 / 247 / 215 | 258 / 221 / 193 | 258 / 221 / 194 |
-| frequency sigma/mean, 30 mismatch samples, % (osc) | 1.5 | 0.390 | 0.379 |  |  |  |  |
-| supply current, calibration off, uA (osc) | 100 | 48.2 | 48.7 |  |  |  |  |
-| first full period after en, worst of -20 and 85 C, us (startup) | 2.0 | 0.220 | 0.264 | 0.285 | 0.335 | 0.164 | 0.203 |
-| whole loop: frequency after calibration against 8 MHz, % (loop) | ±0.5 | +28.527 | -0.103 |  |  |  |  |
-| whole loop: done, ring stopped, clock runs on (loop) | 1 | 1 | 1 | 1 | 1 | 0 | 1 |
-| whole loop: count and code seen (loop) |  | 198, 17 | 244, 32 | 304, 53 | 361, 63 | 110, 0 | 143, 0 |
-| whole loop: RC periods from en_cal to done (loop) | 80 | 47 | 47 | 47 | 47 | 47 | 47 |
-| sensing path current after done, uA (loop) | 0.5 |  |  |  |  | 0.096 | 0.096 |
-| vreg change from 1.62 to 1.98 V, mV (regulator) | 5 | 0.88 | 0.87 | 1.79 | 1.80 | 0.79 | 0.63 |
+| row (bench) | limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ss_cold model | ff_hot sch | ff_hot ext | ff_hot model |
+|---|---|---|---|---|---|---|---|---|---|---|
+| trim accuracy, % (trim) | ±0.5 | +0.033 | -0.207 (trim 80) |  | +0.306 | -0.309 (trim 34) |  | +0.135 | +0.122 (trim 153) |  |
+| drift over -20 to 85 C after calibration, % (cal; model: sweep in 5 K steps) | 1.0 | 1.112 | 0.702 | 0.574 | 0.351 | 0.946 | 0.530 | 1.334 | **1.059** | **1.133** |
+| the same with ibias ±5% over temperature, % (sweep) | 1.0 | 2.118 |  | **1.741** | 1.208 |  | **1.506** | 2.413 |  | **2.172** |
+| drift over 1.62 to 1.98 V after calibration, % (cal; model: sweep) | 0.75 | 0.131 | 0.063 | 0.216 | 0.197 | 0.172 | 0.394 | 0.155 | 0.072 | 0.120 |
+| model against transistors, calibrated at -20, 27, 85 C, % (cal) | 0.3 |  | 0.109 |  |  | 0.095 |  |  | 0.215 |  |
+| raw drift at -20 / 85 C, % (cal) |  | +2.33 / -3.33 | +2.42 / -3.42 |  | +2.35 / -3.34 | +2.42 / -3.41 |  | +2.26 / -3.27 | +2.40 / -3.38 |  |
+| best slope at the corner, LSB (cal) |  | 74.00 | 86.75 |  | 90.50 | 105.00 |  | 78.75 | 96.50 |  |
+| count at -20 / 27 / 85 C (cal) |  | 278 / 243 / 208 | 273 / 238 / 203 |  | 271 / 246 / 214 | 269 / 243 / 212 |  | 258 / 221 / 193 | 249 / 213 / 186 |  |
+| frequency sigma/mean, 30 mismatch samples, % (osc) | 1.5 | 0.390 | 0.285 |  |  |  |  |  |  |  |
+| supply current, calibration off, uA (osc) | 100 | 48.2 | 58.2 |  |  |  |  |  |  |  |
+| first full period after en, worst of -20 and 85 C, us (startup) | 2.0 | 0.220 | 0.243 |  | 0.285 | 0.315 |  | 0.164 | 0.184 |  |
+| whole loop: frequency after calibration against 8 MHz, % (loop) | ±0.5 | +28.527 | +0.007 |  |  |  |  |  |  |  |
+| whole loop: done, ring stopped, clock runs on (loop) | 1 | 1 | 1 |  | 1 | 1 |  | 0 | 1 |  |
+| whole loop: count and code seen (loop) |  | 198, 17 | 239, 31 |  | 304, 53 | 356, 63 |  | 110, 0 | 138, 0 |  |
+| whole loop: RC periods from en_cal to done (loop) | 80 | 47 | 47 |  | 47 | 47 |  | 47 | 47 |  |
+| sensing path current after done, uA (loop) | 0.5 |  |  |  |  |  |  | 0.096 | 0.096 |  |
+| vreg change from 1.62 to 1.98 V, mV (regulator) | 5 | 0.88 | 0.90 |  | 1.79 | 1.44 |  | 0.79 | 0.80 |  |
+
+Figures in bold miss their limit and stand in `signoff/pending`. The
+controller's rows (logic and flow benches, no corners) are met: the
+self-checking bench around the model reports 0 failures in 69 cases, the
+reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd
+routes with 0 violations, with a worst slack of 0.645 ns at the slow and
+0.194 ns at the fast Liberty corner with 5% derate, and 9.3 uA of
+controller current at 8 MHz with the ring stopped (typical corner).
 
 Each drawn block's own configuration runs its bench with the block
 extracted and its neighbours as schematics, and passes DRC in KLayout and
 Magic and LVS (`signoff run signoff/NAME.toml` in the same clean clone, each
-SIGNOFF PASS). Schematic figures are from `signoff sim signoff/NAME.toml
-BENCH --schematic`.
+SIGNOFF PASS). The schematic figures are from commit 955dcb9.
 
 | row (configuration) | limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
 |---|---|---|---|---|---|---|---|
 | bank step at 63 to 64 and 127 to 128, worst, % (rc_core, coarse) | 0.75 | 0.637 | 0.521 | 0.647 | 0.546 | 0.619 | 0.487 |
-| fine step 31 to 32 against its neighbours, LSB (rc_core, coarse) | 0.5 | 0.166 | 0.070 | 0.147 | 0.040 | 0.189 | 0.112 |
-| comparator delay, worst edge, ns (comparator) | 6.25 | 3.23 | 4.60 | 3.29 | 4.72 | 3.37 | 4.79 |
-| ia or ib change over 0.05 to 0.45 V, % (bias_mirror, mirror) | 0.1 | 0.029 | 0.029 | 0.024 | 0.024 | 0.044 | 0.044 |
+| fine step 31 to 32 against its neighbours, LSB (rc_core, coarse) | 0.5 | 0.166 | 0.069 | 0.147 | 0.041 | 0.189 | 0.114 |
+| comparator delay, worst edge, ns (comparator) | 6.25 | 3.23 | 4.60 | 3.29 | 4.72 | 3.37 | 4.78 |
+| ia or ib change over 0.05 to 0.45 V, % (bias_mirror, mirror) | 0.1 | 0.029 | 0.029 | 0.024 | 0.025 | 0.044 | 0.045 |
 
-The drawn core covers 21,580 um² (rc_core), 5,501 um² (bias_mirror) and
+The drawn core covers 21,580 um² (rc_core), 4,369 um² (bias_mirror) and
 737 um² (comparator), pictured in `doc/layout_*.png` (made by
 `make pictures`).
 
-The design constants fit the drawn core: typical trim T0 = 80, N0 = 94
-(fitted to the fine steps of the three extracted corners) and the design
-slope 87 LSB (0.340 codes per count). The slope was chosen to make the
-worst temperature figure of the three extracted corners least, from their
-cal logs at slope 89 with the codes recomputed by the controller's
-arithmetic. The best slopes printed at the corners and at both
-passives-against-transistors pairings (84.25 and 106.75,
-`doc/design_runs.rst`) span 84 to 107, wider than one slope can serve.
-The schematic has no wiring capacitance, so its
-trims are higher, its trim factor differs and its calibration over- or
-under-corrects. For the same reason the loop bench, which carries the
-typical trim and the stored count of the extracted tt run (243), runs the
-schematic's clock fast, and at ff_hot on the schematic the count falls
-below half the stored count, so done reads 0 there.
+The design constants fit the drawn core: typical trim T0 = 80, N0 = 94 and
+the design slope 87 LSB (0.340 codes per count). The best slopes printed at
+the corners span 86.75 to 105, wider than one slope can serve. The
+schematic has no wiring capacitance, so its trims are higher and the loop
+bench, which carries the typical trim and the stored count of the
+extracted tt run, runs the schematic's clock fast.
 
-Two rows are not met. The temperature row misses at ff_hot, because the
-ring's count bends the other way from the oscillator's raw drift there (see
-doc/design_review.rst, W1), and the ibias row misses at every corner
-(W2). Both are listed in `signoff/pending` with their best figures and the
-attempts recorded in doc/design_notes.rst. The stretch rows are missed at
-the corners where their base row is near its limit. Runs outside the
-sign-off (the original head model, the crossings of the ranges, the cal
-procedure at the passives-against-transistors pairings and 8 mismatch
-samples) are in `doc/design_runs.rst`.
+Three rows are not met. The temperature row misses at ff_hot on
+transistors and in the model's finer sweep, because the ring's count bends
+the other way from the oscillator's raw drift there (doc/design_review.rst,
+W1), and the ibias row misses at every corner (W2). All are listed in
+`signoff/pending` with their best figures and the attempts recorded in
+doc/design_notes.rst. The planted ring fault cannot be credited while the
+model's sweep row fails at ff_hot. Runs outside the sign-off are in
+`doc/design_runs.rst`.
 
-The clean-clone run of `.ci/run` took 44.5 minutes of wall time and 235
-CPU-minutes on 8 cores (the build, the tests and the four sign-off runs),
-against an aim of 30 minutes and 120 CPU-minutes; a design run with two
-ngspice processes shared the machine for its first 15 minutes. The three
-block configurations took 86, 41 and 6 s, and extracting rc_core takes a few
-seconds. ngspice's analysis time, the wall clock of each run, which grows
-when runs share cores, came to 120 minutes for the cal bench (41 at
-ff_hot), 60 for the osc bench, 52 for the loop bench (18.8 at ss_cold), 30
-for the startup bench and 23 for the trim bench. Run alone, one extracted
-oscillator run at tt takes 33 s against 28.5 s with rc_core as a schematic.
-The overrun is listed in `signoff/pending`.
+The clean-clone run of `.ci/run` on commit 291ca1e took 26.2 minutes of
+wall time and 117 CPU-minutes on 8 cores (the build, the tests and the four
+sign-off runs, which run side by side), against 30 and 120; a design run of
+one or two ngspice processes shared the machine for its first 22 minutes.
+ngspice's analysis time, the wall clock of each run, came to 28.9 minutes
+for the loop bench (12.7 at ss_cold), 26.9 for cal, 16.4 for osc, 10.0 for
+trim, 9.0 for sweep, 5.6 for startup and 1.7 for regulator; the flow took
+about 10 CPU-minutes.
 
 ## Ports
 
