@@ -500,10 +500,12 @@ ibias
    does not depend on its value to first order, but the sensing ring's
    count does, through the diode stack that sets the ring's supply: 5% of
    change moves the count by 10 to 14, three to six codes. The SoC's
-   reference must hold ibias within ±1% of its 27 C value from -20 to 85 C;
-   at ±5% the calibrated drift grows to the figures in the table below. The
-   current still flows into the input diode while en is low, so the SoC
-   turns its reference off to save it.
+   reference should hold ibias within ±1% of its 27 C value from -20 to
+   85 C. At ±5% the model's calibrated drift grows to the figures in the
+   table above; scaled linearly, ±1% adds 0.20% to 0.23%, which the
+   temperature row's margin at ss_cold does not hold. The current still
+   flows into the input diode while en is low, so the SoC turns its
+   reference off to save it.
 
 vdds
    Joined to vdd in the SoC. It is a pin of its own so that the sensing

@@ -157,7 +157,7 @@ about 10 CPU-minutes.
 | vdd | supply | 1.8 V (1.62 to 1.98 V), core |
 | vdds | supply | sensing path supply, joined to vdd in the SoC and kept as its own pin |
 | vss | ground | |
-| ibias | input | 10 uA into the pin from the SoC's reference; within 5% of its 27 C value from -20 to 85 C. It still flows into the input diode while en is low, so the SoC turns its reference off to save it |
+| ibias | input | 10 uA into the pin from the SoC's reference, held within ±1% of its 27 C value over temperature (see the datasheet's Integration section). It still flows into the input diode while en is low, so the SoC turns its reference off to save it |
 | en | input | high runs the oscillator; low powers it down, discharges both sides and resets the controller |
 | en_cal | input | a rising edge, or a high level when en rises, starts one calibration; edges during a calibration are ignored |
 | trim[7:0] | input, static | coarse trim, also read by the controller |
