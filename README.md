@@ -145,6 +145,8 @@ The clean-clone run of `.ci/run` on commit 291ca1e took 26.2 minutes of
 wall time and 117 CPU-minutes on 8 cores (the build, the tests and the four
 sign-off runs, which run side by side), against 30 and 120; a design run of
 one or two ngspice processes shared the machine for its first 22 minutes.
+Run alone on commit 09161b1 (documents and open items only changed), the
+same check took 21.6 minutes and 100 CPU-minutes with the same verdicts.
 ngspice's analysis time, the wall clock of each run, came to 28.9 minutes
 for the loop bench (12.7 at ss_cold), 26.9 for cal, 16.4 for osc, 10.0 for
 trim, 9.0 for sweep, 5.6 for startup and 1.7 for regulator; the flow took
