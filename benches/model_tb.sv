@@ -35,6 +35,16 @@ module model_tb;
         return result;
     endfunction
 
+    // four periods, two after the code or the reset takes effect
+    task automatic print_frequency();
+        repeat (2) @(posedge clk_out);
+        first_edge = $realtime;
+        repeat (4) @(posedge clk_out);
+        last_edge = $realtime;
+        $display("freq_hz = %.6f", 4.0 / ((last_edge - first_edge) * 1e-9));
+        $finish;
+    endtask
+
     initial begin
         r_ohm = real_arg("r");
         c_fixed = real_arg("c_fixed");
@@ -53,12 +63,7 @@ module model_tb;
 
         // +raw: the clock at the reset code, no calibration
         if ($test$plusargs("raw")) begin
-            repeat (2) @(posedge clk_out);
-            first_edge = $realtime;
-            repeat (4) @(posedge clk_out);
-            last_edge = $realtime;
-            $display("freq_hz = %.6f", 4.0 / ((last_edge - first_edge) * 1e-9));
-            $finish;
+            print_frequency();
         end
 
         repeat (3) @(posedge clk_out);
@@ -74,12 +79,6 @@ module model_tb;
         $display("count = %0d", controller.ring_count);
         $display("code = %0d", code);
 
-        // the code takes effect from the next half period
-        repeat (2) @(posedge clk_out);
-        first_edge = $realtime;
-        repeat (4) @(posedge clk_out);
-        last_edge = $realtime;
-        $display("freq_hz = %.6f", 4.0 / ((last_edge - first_edge) * 1e-9));
-        $finish;
+        print_frequency();
     end
 endmodule

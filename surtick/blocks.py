@@ -32,7 +32,7 @@ WIRE_LOADS = [
 ]
 
 
-def pwl(points, scale="{vsupply}"):
+def pwl(points):
     return "pwl(" + " ".join(f"{time:.5e} {{vsupply*{level}}}" for time, level in points) + ")"
 
 
@@ -131,7 +131,7 @@ def ramp_times(setup, name, configs, interval, temp=27.0, vdd=None):
 
     # phi1 until the first swap, then alternate; cmp high moves the latch to phi2
     levels = [(0.0, 0)]
-    for index, time in enumerate(swaps):
+    for time in swaps:
         levels += [(time, levels[-1][1]), (time + EDGE, 1 - levels[-1][1])]
     stop = swaps[-1] + interval
     body = "\n".join([
