@@ -46,10 +46,10 @@ ahigh d_high tie_high
 .model tie_low d_pulldown
 .model tie_high d_pullup
 
-* slope 87 (0.3398 codes per count) and count27 = 243, MSB first
+* slope 77 (0.3008 codes per count) and count27 = 278, MSB first
 actrl [d_clk d_ring d_en d_cal d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_low d_low d_low d_high d_low d_high d_low d_high d_high d_high
-+ d_low d_low d_low d_low d_high d_high d_high d_high d_low d_low d_high d_high]
++ d_low d_low d_low d_high d_low d_low d_high d_high d_low d_high
++ d_low d_low d_low d_high d_low d_low d_low d_high d_low d_high d_high d_low]
 + [d_ring_en d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/surtick_ctrl.vvp"]
 

@@ -81,7 +81,7 @@ Ports
      - coarse trim, also read by the controller
    * - slope[9:0]
      - input, static
-     - signed slope in codes per count at the typical trim, two's complement with 8 fraction bits; the design value is 87 (0.340 codes per count)
+     - signed slope in codes per count at the typical trim, two's complement with 8 fraction bits; the design value is 77 (0.301 codes per count)
    * - count27[11:0]
      - input, static
      - ring count stored at 27 C

@@ -253,6 +253,28 @@ Ring stage mix (sensor attempt 4)
    landed mix (one regular-threshold stage) stays, and the temperature row
    is listed as unmet at ff_hot.
 
+
+Count that flattened at ff_hot (sensor attempt 5)
+   The ring's own frequency fell 16.7% from -20 to 27 C at ff_hot but only
+   15.4% from 27 to 85 C, while at ss_cold it fell 12.4% and 17.4%. The
+   oscillator needs the larger share of the correction above 27 C, so the
+   count had the right bend at ss_cold and the wrong one at ff_hot, where
+   the ring's low-threshold pulldowns ran with the most overdrive and
+   followed mobility alone. Sensing-path runs at the three corners from
+   -20 to 85 C, with the model's oscillator of the extracted core and the
+   controller's arithmetic at 5 K steps (a design run outside the project,
+   not committed), compared the ring's stack and stage mix. A longer stack
+   diode (l 1.75 against 1) lifts vreg by about 0.1 V, so every count moves
+   more with temperature, and regular-threshold pulldowns in all five
+   stages keep the NMOS overdrive small at ff. Together they left 0.36% /
+   0.53% / 0.60% at a common slope of 76 or 77, and at most 0.84% for any
+   slope from 70 to 82, against 0.57% / 0.53% / 1.13% for the landed
+   sensor at its slope of 87 (0.95% at its best common slope of 93). The
+   stack diode alone at l 2 left 0.86% at best, and longer ring devices
+   (l 0.7 and 0.75) cut the counts per kelvin and left 0.68% at best. The
+   ring runs at 64 to 71 MHz at 27 C and about 81 MHz at -20 C, vreg moves
+   2.8 mV over supply at ss_cold, and the count's change with ibias is
+   unchanged, so the ibias row is still missed. The design slope is now 77.
 Extracted side capacitance moved the trim
    The bottom plates of 1,370 MIM units sit on the side nodes, and the
    extracted rc_core carries about 2.1 pF of wiring, so the typical trim

@@ -233,10 +233,10 @@ checked three numbers by short operating-point runs.
        floor before rounding is 1.04% at its own best slope, and one slope
        shared by the corners leaves at least 1.03%.
      - serious
-     - Not fixed. Reshaping the ring's curvature was tried four times (see
-       the design notes) without a sensor that meets every corner. The row
-       stays unmet at ff_hot and is listed in ``signoff/pending`` with its
-       best figure.
+     - Fixed at the fifth attempt (design notes, sensor attempt 5). The
+       stack diode is longer (l 1.75), which lifts vreg by about 0.1 V, and
+       every ring pulldown is regular-threshold, so the count at ff_hot keeps
+       falling above 60 C. The design slope moved from 87 to 77.
      - ``temperature_drift`` at every corner.
    * - W2
      - The count follows istack with an exponent of 0.74 to 1.09, so ibias

@@ -5,17 +5,17 @@ xen_inv_n en_n ring_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xen_inv_p en_n ring_en vdds vdds sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ring on vreg
-* l=0.6 sets 55 to 63 MHz at 27 C. Stage 3 has a regular-threshold pulldown, which
-* raises the temperature slope at ss and brings the ss and ff frequencies together.
-xring1_n n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* l=0.6 sets 64 to 71 MHz at 27 C. Regular-threshold pulldowns keep the nmos overdrive
+* small at ff, so the count keeps falling above 60 C there as it does at ss.
+xring1_n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xring1_p n2 n1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xring2_n n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xring2_n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xring2_p n3 n2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xring3_n n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xring3_p n4 n3 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xring4_n n5 n4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xring4_n n5 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xring4_p n5 n4 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xring5_n n1 n5 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xring5_n n1 n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xring5_p n1 n5 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap buffers on vreg

@@ -6,7 +6,7 @@ import subprocess
 from .spice import ROOT, SimulationError
 
 # signed slope on the slope pins, codes per count at the typical trim, 8 fraction bits
-DESIGN_SLOPE = 87
+DESIGN_SLOPE = 77
 
 CODE_EVAL = ROOT / "build" / "rtl" / "code_eval.vvp"
 
