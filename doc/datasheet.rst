@@ -159,33 +159,33 @@ same corner. Figures in bold miss their limit.
      - ext, trim bench
    * - calibrated drift from -20 to 85 C at 1.8 V (%)
      - 1.0
-     - 0.70
-     - 0.95
-     - **1.06**
+     - 0.43
+     - 0.58
+     - 0.85
      - ext, cal bench
    * - the same in 5 K steps at every window phase (%)
      - 1.0
-     - 0.57
+     - 0.36
      - 0.53
-     - **1.13**
+     - 0.60
      - model, sweep bench
    * - the same with ibias 5% below and above its 27 C value (%)
      - 1.0
-     - **1.74**
+     - **1.49**
      - **1.51**
-     - **2.17**
+     - **1.84**
      - model, sweep bench
    * - calibrated drift from 1.62 to 1.98 V at 27 C (%)
      - 0.75
-     - 0.06
+     - 0.28
      - 0.17
-     - 0.07
+     - 0.25
      - ext, cal bench
    * - model against transistors, calibrated, -20, 27, 85 C (%)
      - 0.3
-     - 0.11
+     - 0.08
      - 0.09
-     - 0.22
+     - 0.21
      - ext and model, cal bench
    * - raw drift at -20 / 85 C, before calibration (%)
      -
@@ -225,7 +225,7 @@ same corner. Figures in bold miss their limit.
      - ext, loop bench
    * - whole loop, frequency after calibration against 8 MHz (%)
      - ±0.5
-     - +0.007
+     - -0.21
      -
      -
      - ext, loop bench
@@ -259,7 +259,7 @@ Curves
 ------
 
 The curves come from ``make curves`` on the working tree of commit
-291ca1e: the model's sweeps at each corner, and a start-up run of the
+fc29f2b: the model's sweeps at each corner, and a start-up run of the
 extracted core at tt.
 
 .. image:: curve_temperature.png
@@ -269,8 +269,9 @@ extracted core at tt.
 .. image:: curve_supply.png
 
 The model's supply sweep holds the ramp time at its 1.8 V value and moves
-only the loop delay with supply, so it reads larger than the transistors'
-figures above (0.22% against 0.06% at tt).
+only the loop delay and the ring with supply, so its figures differ from
+the transistors' above (0.22% against 0.28% at tt, 0.39% against 0.17% at
+ss_cold).
 
 .. image:: curve_startup.png
 
@@ -317,12 +318,12 @@ measurement are printed as such.
    * - bank quantization, half the largest fine step (0.32% at ss_cold)
      - 0.16
      - 0.171
-     - ss_cold (clean-clone sign-off run on commit 291ca1e, extracted core)
+     - ss_cold (signoff sim run on commit fc29f2b, extracted core)
      - no
    * - head model uncertainty, heads at most 5% of R
      - 0.10
-     - 0.20
-     - tt (make head-model design run and clean-clone sign-off run on commit 3868676, extracted core)
+     - 0.47
+     - tt (make head-model design run and signoff sim run on commit fc29f2b, extracted core)
      - no
    * - correction gain error left after the trim factor
      - 0.10
@@ -341,8 +342,8 @@ measurement are printed as such.
      -
    * - ibias within 5% of its 27 C value over temperature, through the stack
      - 0.10
-     - 1.167
-     - tt (clean-clone sign-off run on commit 291ca1e, model from block runs of the extracted core)
+     - 1.249
+     - ff_hot (signoff sim run on commit fc29f2b, model from block runs of the extracted core)
      - no
    * - comparator delay (its straight part is corrected with the resistor's drift and its bend is in the curvature line)
      - 0.00
@@ -371,9 +372,9 @@ measurement are printed as such.
      -
    * - the row as measured, against its limit
      - 1.00
-     - 1.059
-     - ff_hot (clean-clone sign-off run on commit 291ca1e, extracted core)
-     - no
+     - 0.852
+     - ff_hot (signoff sim run on commit fc29f2b, extracted core)
+     - yes
 
 .. list-table:: Supply row, ±0.75% from 1.62 to 1.98 V at 27 C
    :header-rows: 1
@@ -416,8 +417,8 @@ measurement are printed as such.
      -
    * - the row as measured, against its limit
      - 0.75
-     - 0.172
-     - ss_cold (clean-clone sign-off run on commit 291ca1e, extracted core)
+     - 0.281
+     - tt (signoff sim run on commit fc29f2b, extracted core)
      - yes
 
 .. list-table:: Trim row, ±0.5% of 8.00 MHz at 27 C and 1.8 V
@@ -452,15 +453,16 @@ measurement are printed as such.
    * - the row as measured, against its limit
      - 0.50
      - -0.309
-     - ss_cold (clean-clone sign-off run on commit 291ca1e, extracted core)
+     - ss_cold (clean-clone sign-off run on commit 291ca1e, extracted core (oscillator unchanged since))
      - yes
 
-The budget's tool reports four temperature lines over their allocation:
+The budget's tool reports three temperature lines over their allocation:
 ibias at ±5% (the specification of the SoC's reference here is ±1%), the
-bank quantization at ss_cold, the head model uncertainty (a design run of
-the earlier mirror) and the row itself at ff_hot. The gain spread and the
-curvature, which set the miss at ff_hot, have no measurement of their own
-yet; the model's sweep shows them together (see Curves).
+bank quantization at ss_cold, and the head model uncertainty at tt, where
+the original head model moves the calibrated drift from 0.43% to 0.90%
+(both within the row). The row itself is met at every corner. The gain
+spread and the curvature have no measurement of their own yet; the model's
+sweep shows them together (see Curves).
 
 
 Tester procedure
@@ -481,8 +483,8 @@ with en high and the fine code at its reset value of 32.
    reads code. The estimate moves against the code's offset from 32 until
    the code reads 32; both edges of the band of estimates that read 32 are
    then found by doubling steps and bisection, and their midpoint is
-   stored. The band is three to five counts wide, and the search takes 19
-   to 22 calibrations (the tester code on the counts of tt, ss_cold and
+   stored. The band is three to five counts wide, and the search takes 12
+   to 21 calibrations (the tester code on the counts of tt, ss_cold and
    ff_hot).
 
 The tester needs a frequency counter on clk_out (0.01% in 1 ms of gate
@@ -499,11 +501,11 @@ ibias
    10 uA sunk into the pin from the SoC's reference. The oscillator's period
    does not depend on its value to first order, but the sensing ring's
    count does, through the diode stack that sets the ring's supply: 5% of
-   change moves the count by 10 to 14, three to six codes. The SoC's
+   change moves the count by 12 to 18, three to eight codes. The SoC's
    reference should hold ibias within ±1% of its 27 C value from -20 to
    85 C. At ±5% the model's calibrated drift grows to the figures in the
-   table above; scaled linearly, ±1% adds 0.20% to 0.23%, which the
-   temperature row's margin at ss_cold does not hold. The current still
+   table above; scaled linearly, ±1% adds 0.20% to 0.25%, which the
+   temperature row's margin at ff_hot (0.15%) does not hold. The current still
    flows into the input diode while en is low, so the SoC turns its
    reference off to save it.
 
@@ -522,8 +524,8 @@ en and en_cal
 Recalibration
    A calibration sets the code to 32 for its 46 periods and then to the new
    code. On a part running away from 27 C the clock therefore steps by the
-   old code's offset from 32, 0.25% a code, for 5.75 us and back: about 3%
-   (12 codes) at -20 C and 3.5% (14 codes) at 85 C at tt. A system that
+   old code's offset from 32, 0.25% a code, for 5.75 us and back: about
+   2.7% (11 codes) at -20 C and 3% (12 codes) at 85 C at tt. A system that
    cannot tolerate the step recalibrates only while the clock is not used
    for timing.
 

@@ -275,6 +275,17 @@ Count that flattened at ff_hot (sensor attempt 5)
    ring runs at 64 to 71 MHz at 27 C and about 81 MHz at -20 C, vreg moves
    2.8 mV over supply at ss_cold, and the count's change with ibias is
    unchanged, so the ibias row is still missed. The design slope is now 77.
+Head-model runs without sign-off's start-up file
+   ``make head-model`` ran the cal bench outside signoff, so ngspice
+   started without the start-up file that signoff writes for every run,
+   whose compatibility mode (``ngbehavior=hsa``) moves the ring by up to
+   0.7% at ff_hot. With the sensor of attempt 5 the ring at ss_cold, -20 C
+   then stayed at its balance point, the DC operating point from which
+   every sensing run starts, and the cal bench stopped with no ring edges.
+   In sign-off's mode the same deck oscillates. The head-model script now
+   hands signoff's start-up file to ngspice, and the head-model figures
+   recorded before this fix were made in ngspice's default mode.
+
 Extracted side capacitance moved the trim
    The bottom plates of 1,370 MIM units sit on the side nodes, and the
    extracted rc_core carries about 2.1 pF of wiring, so the typical trim

@@ -3,15 +3,11 @@ Design runs
 
 These runs are made by make targets outside the sign-off, on the extracted
 rc_core, bias_mirror and comparator with the other blocks as schematics, at
-the design slope of 87, N0 = 94 and T0 = 80. Their logs land under
+the design slope of 77, N0 = 94 and T0 = 80. Their logs land under
 ``build/``, and failures are recorded as they came. The head-model,
-crossing, pairing and mismatch runs below were made once from the working
-tree of the commit that set those values (3868676), with the mirror's 2 uA
-reference and its start-up boost, and have not been rerun on the 10 uA
-reference; the sign-off figures of both designs differ by up to 0.37% in
-the temperature row (ss_cold, 0.581% against 0.946%). The model's sweeps at
-the pairings and the banks' linearity record at the end were made on the
-current design.
+crossing, pairing and mismatch runs were made on the working tree of commit
+fc29f2b (the sensor of attempt 5 in the design notes), with the head-model
+script's start-up file fix of the following commit.
 
 Original head model
 -------------------
@@ -19,8 +15,8 @@ Original head model
 ``make head-model`` runs the cal procedure at tt and ss_cold with
 res_high_po's contact head given the original model's tc1 = -4.3e-4 and
 tc2 = +12e-6 (tnom 30), through a generated copy of the kit's combined
-resistor models. The combined-model figures beside them come from the
-clean-clone sign-off run recorded in the README.
+resistor models. The combined-model figures beside them come from
+``signoff sim`` runs of the cal bench on the same working tree.
 
 .. list-table::
    :header-rows: 1
@@ -35,35 +31,37 @@ clean-clone sign-off run recorded in the README.
      - 80
      - 34
      - 34
+   * - stored count
+     - 278
+     - 278
+     - 283
+     - 283
    * - raw drift at -20 / 85 C, %
-     - +2.23 / -3.46
-     - +2.43 / -3.41
-     - +2.23 / -3.45
-     - +2.43 / -3.41
+     - +2.22 / -3.46
+     - +2.42 / -3.42
+     - +2.22 / -3.45
+     - +2.42 / -3.41
    * - best slope, LSB
-     - 82.25
-     - 84.50
-     - 101.00
-     - 103.50
-   * - drift over temperature after calibration, %
-     - 0.897
-     - 0.697
-     - 0.624
-     - 0.581
-   * - drift over supply after calibration, %
-     - 0.275
-     - 0.274
-     - 0.170
-     - 0.168
-   * - drift with ibias at ±5%, %
-     - 1.644
-     - 1.448
-     - 1.451
-     - 1.410
+     - 76.00
+     - 78.00
+     - 85.75
+     - 86.75
+   * - drift over temperature after calibration, % (row 1.0)
+     - 0.901
+     - 0.431
+     - 0.625
+     - 0.582
+   * - drift over supply after calibration, % (row 0.75)
+     - 0.280
+     - 0.281
+     - 0.174
+     - 0.171
 
 With the heads at 4% of R the raw drift moves by about 0.2% at -20 C and
-0.05% at 85 C between the two model sets, against 2.5% for the landed
-head-heavy resistor.
+0.05% at 85 C between the two model sets, against 2.5% for the earlier
+head-heavy resistor. Both model sets meet the temperature row. The earlier
+run of this target (design notes, Head-model runs without sign-off's
+start-up file) stopped at ss_cold with the ring at its balance point.
 
 Crossings of the ranges
 -----------------------
@@ -88,66 +86,72 @@ it spans 1.458 to 1.782 V, below the specified range.
      - untrimmed clock, MHz; current, uA (osc)
    * - ff, 85 C, 1.62 V
      - 0.049
-     - 4.56
-     - 0.483 / 0.352
-     - 0.114
-     - 0.205
-     - 0.91
-     - 9.03; 51.6
+     - 4.55
+     - 0.483 / 0.351
+     - 0.113
+     - 0.136
+     - 1.49
+     - 10.53; 61.3
    * - ff, -20 C, 1.98 V
      - 0.039
-     - 4.14
-     - 0.486 / 0.354
-     - 0.114
-     - 0.203
-     - 0.51
-     - 9.57; 53.0
+     - 4.13
+     - 0.486 / 0.353
+     - 0.115
+     - 0.184
+     - 0.91
+     - 11.18; 63.7
    * - ss, 85 C, 1.62 V
      - 0.025
-     - 5.17
-     - 0.543 / 0.392
-     - 0.037
-     - 0.335
-     - 3.66
-     - 4.91; 45.1
+     - 5.16
+     - 0.543 / 0.390
+     - 0.038
+     - 0.234
+     - 5.75
+     - 5.80; 54.5
    * - ss devices, low R and C, -20 C
      - 0.044
-     - 4.44
-     - 0.470 / 0.346
-     - 0.086
-     - 0.219
-     - 1.29
-     - 9.70; 50.6
+     - 4.43
+     - 0.470 / 0.345
+     - 0.087
+     - 0.196
+     - 2.37
+     - 11.28; 60.4
    * - ss devices, low R and C, 85 C
      - 0.051
      - 5.04
-     - 0.469 / 0.345
+     - 0.469 / 0.344
      - 0.084
-     - 0.216
-     - 1.07
-     - 9.16; 51.5
+     - 0.193
+     - 1.78
+     - 10.64; 60.6
    * - ff devices, high R and C, -20 C
      - 0.021
-     - 4.40
-     - 0.558 / 0.399
+     - 4.39
+     - 0.558 / 0.397
      - 0.062
-     - 0.318
-     - 0.76
-     - 5.10; 46.4
+     - 0.305
+     - 1.16
+     - 6.05; 55.1
    * - ff devices, high R and C, 85 C
      - 0.021
-     - 4.95
-     - 0.556 / 0.398
-     - 0.060
-     - 0.324
-     - 0.73
-     - 4.82; 49.0
+     - 4.93
+     - 0.556 / 0.396
+     - 0.061
+     - 0.224
+     - 1.15
+     - 5.71; 58.2
 
-Every block works at every point and meets its figure. The first run of the
-ff, high R and C point at 85 C failed: the osc bench's 2.1 us run held only
-three periods of the 4.8 MHz untrimmed clock after settling. The bench now
-runs 2.4 us. No corner is missing from the lock for these cases, because
-each row held.
+Every block works at every point. Every figure meets its row except the
+regulator's at ss, 85 C, 1.62 V (5.75 mV against 5, and 3.66 mV with the
+earlier stack's lower vreg), where the bench spans 1.458 to 1.782 V, below
+the specified range. Over the specified 1.62
+to 1.98 V at the same point it reads 1.80 mV (``signoff sim
+benches/crossings.toml regulator --corner ss_cold --at temp=85 --at
+vdd=1.8``). An earlier run of the ff, high R and C point at 85 C failed
+because the osc bench's 2.1 us run held only three periods of the 4.8 MHz
+untrimmed clock after settling; the bench's run has since been sized for
+it. No corner is missing from the lock for these cases, because each row
+held within the specified ranges.
 
 Whole cal procedure at the two pairings
 ---------------------------------------
@@ -165,30 +169,23 @@ Whole cal procedure at the two pairings
      - 158
      - 32
    * - stored count; count at -20 / 85 C
-     - 279; 310 / 241
-     - 196; 227 / 173
+     - 313; 351 / 269
+     - 233; 266 / 202
    * - raw drift at -20 / 85 C, %
-     - +2.34 / -3.33
-     - +2.41 / -3.43
+     - +2.33 / -3.32
+     - +2.41 / -3.40
    * - best slope, LSB
-     - 84.25
-     - 106.75
+     - 74.00
+     - 90.75
    * - drift over temperature after calibration, % (row 1.0)
-     - 0.451
-     - 1.619 (missed)
+     - 0.623
+     - 0.842
    * - drift over supply after calibration, % (row 0.75)
-     - 0.170
-     - 0.037
-   * - drift with ibias at ±5%, % (row 1.0)
-     - 1.080 (missed)
-     - 2.136 (missed)
+     - 0.175
+     - 0.036
 
-The ff devices with high R and C miss the temperature row. At trim 32 the
-fine step is 0.362% of the period, and the sensor's gain at ff with its
-curvature (see the design review, W1) needs a slope of 106.75 against the
-design's 87. This is the same sensor fault as at ff_hot, made larger by the
-low trim, and it stays listed with the temperature row in
-``signoff/pending``.
+Both pairings meet the temperature row. With the earlier sensor the ff
+devices with high R and C left 1.619%.
 
 Mismatch at tt
 --------------
@@ -207,125 +204,118 @@ nominal run.
      - best slope, LSB
      - temperature, % (row 1.0)
      - supply, % (row 0.75)
-     - ibias ±5%, % (row 1.0)
    * - nominal
      - 80
-     - 243
-     - +2.43 / -3.41
-     - 84.50
-     - 0.697
-     - 0.274
-     - 1.448 (missed)
+     - 278
+     - +2.42 / -3.42
+     - 78.00
+     - 0.431
+     - 0.281
    * - sample 1 (1)
      - 80
-     - 251
-     - +2.46 / -3.43
-     - 77.25
-     - 1.176 (missed)
-     - 0.280
-     - 1.934 (missed)
+     - 283
+     - +2.44 / -3.43
+     - 80.75
+     - 0.413
+     - 0.304
    * - sample 2 (2)
-     - 81
-     - 225
-     - +2.45 / -3.43
-     - 87.25
-     - 0.912
-     - 0.272
-     - 1.669 (missed)
-   * - sample 3 (3)
-     - 79
-     - 226
-     - +2.34 / -3.32
-     - 85.75
-     - 0.780
-     - 0.282
-     - 1.512 (missed)
-   * - sample 4 (4)
-     - 81
-     - 274
-     - +2.42 / -3.39
-     - 78.25
-     - 0.945
-     - 0.272
-     - 1.702 (missed)
-   * - sample 5 (5)
-     - 79
-     - 194
-     - +2.39 / -3.36
-     - 102.75
-     - 1.312 (missed)
-     - 0.221
-     - 1.839 (missed)
-   * - sample 6 (6)
-     - 81
-     - 227
-     - +2.44 / -3.44
-     - 86.25
-     - 0.669
-     - 0.060
-     - 1.428 (missed)
-   * - sample 7 (7)
-     - 79
-     - 240
-     - +2.40 / -3.37
-     - 82.50
-     - 0.981
-     - 0.103
-     - 1.732 (missed)
-   * - sample 8 (8)
      - 80
-     - 217
+     - 267
+     - +2.39 / -3.39
+     - 78.75
+     - 0.588
+     - 0.273
+   * - sample 3 (3)
+     - 80
+     - 278
+     - +2.44 / -3.42
+     - 81.00
+     - 0.614
+     - 0.284
+   * - sample 4 (4)
+     - 80
+     - 276
      - +2.40 / -3.38
-     - 91.25
-     - 0.829
-     - 0.267
-     - 1.343 (missed)
+     - 78.75
+     - 0.718
+     - 0.297
+   * - sample 5 (5)
+     - 80
+     - 254
+     - +2.42 / -3.42
+     - 95.75
+     - 0.601
+     - 0.295
+   * - sample 6 (6)
+     - 79
+     - 286
+     - +2.43 / -3.42
+     - 81.75
+     - 0.433
+     - 0.298
+   * - sample 7 (7)
+     - no result
+     - no result
+     - no result
+     - no result
+     - no result
+     - no result
+   * - sample 8 (8)
+     - no result
+     - no result
+     - no result
+     - no result
+     - no result
+     - no result
 
-The ring's mismatch moves the stored count from 194 to 274, and with it the
-sensor's gain, so the best slope runs from 77 to 103. Samples whose best
-slope lies far from 87 miss the temperature row. The specification bounds
-the temperature drift at the corners, not over mismatch, but a part with
-such a ring would miss it, and this is recorded with the temperature row in
-``signoff/pending``.
+The six samples with a result meet the temperature row, against two misses
+in eight with the earlier sensor. Samples 7 and 8 stopped in the model's
+block runs, which the cal bench makes for its model_agreement figure: the
+ramp run at -20 C of sample 7 did not cross within its window, and the
+loop-delay run of sample 8 saw no phase change after its crossing. Those
+runs time one side's ramp without chopping, so the comparator's offset
+under mismatch moves their crossings out of the window that the nominal
+ramp sets. The model's figures are also not comparable under mismatch,
+because each block deck is a different circuit, so the seed does not give
+it the oscillator run's draws (model_error_pct reads 0.44% to 6.9% on
+samples 1 to 6). The case is listed in ``signoff/pending``.
 
 Model sweeps at the two pairings
 --------------------------------
 
 ``make sweep-crossings`` runs the sweep bench (the model with the
 controller, tester procedure on the model, 5 K steps) at ss devices with
-low R and C and at ff devices with high R and C, on the working tree of
-commit 291ca1e.
+low R and C and at ff devices with high R and C.
 
 .. list-table::
    :header-rows: 1
 
    * - Pairing
      - trim, count27
-     - drift over temperature, %
+     - drift over temperature, % (row 1.0)
      - over supply, %
-     - with ibias at ±5%, %
+     - with ibias at ±5%, % (row 1.0)
    * - ss, low R and C
-     - 161, 271
-     - 0.331
+     - 161, 313
+     - 0.438
      - 0.368
-     - 1.341
+     - 1.384 (missed)
    * - ff, high R and C
-     - no result
-     - no result
-     - no result
-     - no result
+     - 31, 234
+     - 0.786
+     - 0.122
+     - 1.829 (missed)
 
-The ff pairing stopped at its first failure: the sensing run at 85 C with
-ibias 5% low made 19 rising ring edges in its 0.5 us window against the 20
-that the bench needs, because the ring runs near 38 MHz there. The bench's
-window, not the circuit, failed; the case is listed in ``signoff/pending``.
+The ff pairing now runs to the end: its ring runs faster with the new
+stack, so the sensing window holds enough edges at 85 C with ibias 5% low.
 
 Bank linearity
 --------------
 
 ``make linearity`` toggles each bank bit alone in one ramp run of the
 extracted core (code 32, trim 80) and builds every trim and fine code from
-the bits' steps, on the working tree of commit 291ca1e. DNL and INL are in
+the bits' steps, on the working tree of commit 291ca1e (the banks have not
+changed since). DNL and INL are in
 steps of the bank's mean step. The phases swap at 1.8 times the half
 period so that the top coarse bit's longer ramp still crosses, which moves
 every config's start alike.

@@ -71,8 +71,13 @@ def calibrate(corner, models):
     match = re.search(r"^\* (\S+) temp=(\S+) vdd=(\S+)$", text, re.M)
     if not match:
         raise HeadModelError(f"{header}: no corner line")
+    # ngspice must start with signoff's own start-up file, whose compatibility mode moves the ring
+    init = folder / "reference" / "spice"
+    if not (init / ".spiceinit").is_file():
+        raise HeadModelError(f"{init}: signoff wrote no .spiceinit")
     environment.update(SIGNOFF_DIR=str(folder / "cal"), SIGNOFF_HEADER=str(copy), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_CORNER=corner, SIGNOFF_TEMP=match[2], SIGNOFF_VDD=match[3])
+                       SIGNOFF_CORNER=corner, SIGNOFF_TEMP=match[2], SIGNOFF_VDD=match[3],
+                       SPICE_USERINIT_DIR=str(init))
     (folder / "cal").mkdir(exist_ok=True)
     done = subprocess.run([sys.executable, "-m", "surtick.cal"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
