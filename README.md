@@ -84,19 +84,19 @@ corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.62 V,
 | row (bench) | limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ss_cold model | ff_hot sch | ff_hot ext | ff_hot model |
 |---|---|---|---|---|---|---|---|---|---|---|
 | trim accuracy, % (trim) | ±0.5 | +0.033 | -0.207 (trim 80) |  | +0.306 | -0.309 (trim 34) |  | +0.135 | +0.122 (trim 153) |  |
-| drift over -20 to 85 C after calibration, % (cal; model: sweep in 5 K steps) | 1.0 | 1.112 | 0.702 | 0.574 | 0.351 | 0.946 | 0.530 | 1.334 | **1.059** | **1.133** |
-| the same with ibias ±5% over temperature, % (sweep) | 1.0 | 2.118 |  | **1.741** | 1.208 |  | **1.506** | 2.413 |  | **2.172** |
-| drift over 1.62 to 1.98 V after calibration, % (cal; model: sweep) | 0.75 | 0.131 | 0.063 | 0.216 | 0.197 | 0.172 | 0.394 | 0.155 | 0.072 | 0.120 |
-| model against transistors, calibrated at -20, 27, 85 C, % (cal) | 0.3 |  | 0.109 |  |  | 0.095 |  |  | 0.215 |  |
-| raw drift at -20 / 85 C, % (cal) |  | +2.33 / -3.33 | +2.42 / -3.42 |  | +2.35 / -3.34 | +2.42 / -3.41 |  | +2.26 / -3.27 | +2.40 / -3.38 |  |
-| best slope at the corner, LSB (cal) |  | 74.00 | 86.75 |  | 90.50 | 105.00 |  | 78.75 | 96.50 |  |
-| count at -20 / 27 / 85 C (cal) |  | 278 / 243 / 208 | 273 / 238 / 203 |  | 271 / 246 / 214 | 269 / 243 / 212 |  | 258 / 221 / 193 | 249 / 213 / 186 |  |
+| drift over -20 to 85 C after calibration, % (cal; model: sweep in 5 K steps) | 1.0 | 0.879 | 0.431 | 0.356 | 0.579 | 0.582 | 0.530 | **1.143** | 0.852 | 0.595 |
+| the same with ibias ±5% over temperature, % (sweep) | 1.0 | 2.022 |  | **1.489** | 1.350 |  | **1.506** | 2.221 |  | **1.844** |
+| drift over 1.62 to 1.98 V after calibration, % (cal; model: sweep) | 0.75 | 0.163 | 0.281 | 0.216 | 0.206 | 0.171 | 0.394 | 0.150 | 0.253 | 0.120 |
+| model against transistors, calibrated at -20, 27, 85 C, % (cal) | 0.3 | 0.238 | 0.081 |  | 0.119 | 0.095 |  | 0.215 | 0.214 |  |
+| raw drift at -20 / 85 C, % (cal) |  | +2.34 / -3.35 | +2.42 / -3.42 |  | +2.36 / -3.36 | +2.42 / -3.41 |  | +2.28 / -3.28 | +2.40 / -3.38 |  |
+| best slope at the corner, LSB (cal) |  | 69.50 | 78.00 |  | 77.50 | 86.75 |  | 68.25 | 79.00 |  |
+| count at -20 / 27 / 85 C (cal) |  | 314 / 277 / 237 | 315 / 278 / 237 |  | 313 / 281 / 245 | 315 / 283 / 246 |  | 296 / 256 / 218 | 295 / 255 / 218 |  |
 | frequency sigma/mean, 30 mismatch samples, % (osc) | 1.5 | 0.390 | 0.285 |  |  |  |  |  |  |  |
 | supply current, calibration off, uA (osc) | 100 | 48.2 | 58.2 |  |  |  |  |  |  |  |
 | first full period after en, worst of -20 and 85 C, us (startup) | 2.0 | 0.220 | 0.243 |  | 0.285 | 0.315 |  | 0.164 | 0.184 |  |
-| whole loop: frequency after calibration against 8 MHz, % (loop) | ±0.5 | +28.527 | +0.007 |  |  |  |  |  |  |  |
+| whole loop: frequency after calibration against 8 MHz, % (loop) | ±0.5 | +28.801 | -0.209 |  |  |  |  |  |  |  |
 | whole loop: done, ring stopped, clock runs on (loop) | 1 | 1 | 1 |  | 1 | 1 |  | 0 | 1 |  |
-| whole loop: count and code seen (loop) |  | 198, 17 | 239, 31 |  | 304, 53 | 356, 63 |  | 110, 0 | 138, 0 |  |
+| whole loop: count and code seen (loop) |  | 226, 16 | 279, 32 |  | 350, 54 | 416, 63 |  | 125, 0 | 161, 0 |  |
 | whole loop: RC periods from en_cal to done (loop) | 80 | 47 | 47 |  | 47 | 47 |  | 47 | 47 |  |
 | sensing path current after done, uA (loop) | 0.5 |  |  |  |  |  |  | 0.096 | 0.096 |  |
 | vreg change from 1.62 to 1.98 V, mV (regulator) | 5 | 0.88 | 0.90 |  | 1.79 | 1.44 |  | 0.79 | 0.80 |  |
@@ -126,20 +126,24 @@ The drawn core covers 21,580 um² (rc_core), 4,369 um² (bias_mirror) and
 `make pictures`).
 
 The design constants fit the drawn core: typical trim T0 = 80, N0 = 94 and
-the design slope 87 LSB (0.340 codes per count). The best slopes printed at
-the corners span 86.75 to 105, wider than one slope can serve. The
-schematic has no wiring capacitance, so its trims are higher and the loop
-bench, which carries the typical trim and the stored count of the
-extracted tt run, runs the schematic's clock fast.
+the design slope 77 LSB (0.301 codes per count). The best slopes printed at
+the corners span 78 to 86.75 on the extracted core. The schematic has no
+wiring capacitance, so its trims are higher, its fine step's share of C
+strays from what N0 and T0 assume, and its best slopes fall to 68 to 78;
+it misses the temperature row at ff_hot (1.143%), where the extracted core,
+which the row judges, holds 0.852%. The loop bench carries the typical trim
+and the stored count of the extracted tt run, so it runs the schematic's
+clock fast.
 
-Three rows are not met. The temperature row misses at ff_hot on
-transistors and in the model's finer sweep, because the ring's count bends
-the other way from the oscillator's raw drift there (doc/design_review.rst,
-W1), and the ibias row misses at every corner (W2). All are listed in
-`signoff/pending` with their best figures and the attempts recorded in
-doc/design_notes.rst. The planted ring fault cannot be credited while the
-model's sweep row fails at ff_hot. Runs outside the sign-off are in
-`doc/design_runs.rst`.
+One row is not met: the project's own row for the drift over temperature
+with ibias moved ±5% misses at every corner, because the ring's count
+follows istack (doc/design_review.rst, W2). It is listed in
+`signoff/pending` with its best figure and the attempts recorded in
+doc/design_notes.rst, and the datasheet asks the SoC for ibias within ±1%.
+The temperature row, missed at ff_hot by the earlier sensor (W1), is met at
+every corner since the sensor of attempt 5 in the design notes. The
+stretch row of ±0.5% over temperature is missed at ss_cold and ff_hot. Runs
+outside the sign-off are in `doc/design_runs.rst`.
 
 The clean-clone run of `.ci/run` on commit 291ca1e took 26.2 minutes of
 wall time and 117 CPU-minutes on 8 cores (the build, the tests and the four
@@ -163,7 +167,7 @@ about 10 CPU-minutes.
 | en | input | high runs the oscillator; low powers it down, discharges both sides and resets the controller |
 | en_cal | input | a rising edge, or a high level when en rises, starts one calibration; edges during a calibration are ignored |
 | trim[7:0] | input, static | coarse trim, also read by the controller |
-| slope[9:0] | input, static | signed slope in codes per count at the typical trim, 8 fraction bits; the design value is 87 |
+| slope[9:0] | input, static | signed slope in codes per count at the typical trim, 8 fraction bits; the design value is 77 |
 | count27[11:0] | input, static | ring count stored at 27 C |
 | clk_out | output | the clock, 8.00 MHz after trim |
 | code[5:0] | output | fine code in use |
