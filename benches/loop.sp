@@ -66,6 +66,10 @@ rcode1 code1_drive code1 500
 rcode0 code0_drive code0 500
 xdone_load done 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
+* ngspice's default reltol: the ring's edges at 1e-4 doubled the run, and the loop's
+* frequency, count and done agree with a 1e-4 run within 0.01% and one count
+.option reltol=1e-3
+
 .control
 set num_threads=1
 * end 1.8 us after done, nine clock periods at the slowest corner

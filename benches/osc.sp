@@ -46,10 +46,10 @@ xring_load ring_clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 .control
 set num_threads=1
-tran 0.5n 1.05u
+tran 0.5n 0.9u
 wrdata clk.txt v(clk_out)
-meas tran ivdd avg i(vdd) from=0.45u to=1.05u
-meas tran ivdds avg i(vdds) from=0.45u to=1.05u
+meas tran ivdd avg i(vdd) from=0.45u to=0.9u
+meas tran ivdds avg i(vdds) from=0.45u to=0.9u
 let idd_ua = -(ivdd + ivdds) * 1e6
 print idd_ua
 rusage time

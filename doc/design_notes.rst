@@ -213,6 +213,20 @@ Loop run time
    with runs sharing cores, against the 4 CPU-minutes that the plan allows,
    and this is listed as open.
 
+CI over its CPU budget with the faster ring
+   With the sensor of attempt 5 the ring runs near 70 MHz in place of 60,
+   and the planted ring fault, now credited, reruns the sweep bench at
+   every corner. The clean-clone run of ``.ci/run`` on commit 3f55903 was
+   green but took 133.6 CPU-minutes and 29.2 minutes of wall time, against
+   120 and 30. The loop bench alone took 12.2 CPU-minutes at tt, most of it
+   on the ring's edges at reltol 1e-4. At ngspice's default reltol of 1e-3
+   it takes 5.7 minutes (4.3 at ff_hot, 7.3 at ss_cold), and its frequency,
+   count and done flag agree with the 1e-4 run at every corner within 0.01%
+   and two counts, so the loop deck now runs at 1e-3. The other benches
+   keep 1e-4: an osc run at 1e-3 moved the frequency by 0.24%. The osc
+   deck also stops at 0.9 us and measures two periods in place of three,
+   which leaves its frequencies unchanged and cuts 12% of its time.
+
 Heads-light resistor against the landed sensor (sensor attempt 1)
    With R rebuilt from three res_high_po segments (w 0.69, l 19.5) and one
    res_generic_po segment (heads at 4% of R) the raw drift grew to +2.42% /
@@ -273,8 +287,8 @@ Count that flattened at ff_hot (sensor attempt 5)
    stack diode alone at l 2 left 0.86% at best, and longer ring devices
    (l 0.7 and 0.75) cut the counts per kelvin and left 0.68% at best. The
    ring runs at 64 to 71 MHz at 27 C and about 81 MHz at -20 C, vreg moves
-   2.8 mV over supply at ss_cold, and the count's change with ibias is
-   unchanged, so the ibias row is still missed. The design slope is now 77.
+   2.8 mV over supply at ss_cold, and the count still follows ibias (12 to
+   18 counts for 5%), so the ibias row is still missed. The design slope is now 77.
 Head-model runs without sign-off's start-up file
    ``make head-model`` ran the cal bench outside signoff, so ngspice
    started without the start-up file that signoff writes for every run,
