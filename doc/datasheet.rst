@@ -135,7 +135,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures are from the clean-clone sign-off run on commit 291ca1e
+Figures are from the clean-clone sign-off run on commit 7ca7799
 (``signoff run signoff/surtick.toml`` through ``.ci/run``): "ext" on the
 extracted core, "model" from the sweep bench's real-number model with the
 controller, its parameters from block runs of the extracted core at the
@@ -207,7 +207,7 @@ same corner. Figures in bold miss their limit.
      - ext, osc bench
    * - supply current, running, calibration off (uA)
      - 100
-     - 58.2
+     - 57.7
      -
      -
      - ext, osc bench
@@ -225,7 +225,7 @@ same corner. Figures in bold miss their limit.
      - ext, loop bench
    * - whole loop, frequency after calibration against 8 MHz (%)
      - ±0.5
-     - -0.21
+     - -0.22
      -
      -
      - ext, loop bench
@@ -318,12 +318,12 @@ measurement are printed as such.
    * - bank quantization, half the largest fine step (0.32% at ss_cold)
      - 0.16
      - 0.171
-     - ss_cold (signoff sim run on commit fc29f2b, extracted core)
+     - ss_cold (clean-clone sign-off run on commit 7ca7799, extracted core)
      - no
    * - head model uncertainty, heads at most 5% of R
      - 0.10
      - 0.47
-     - tt (make head-model design run and signoff sim run on commit fc29f2b, extracted core)
+     - tt (make head-model design run on commit fc29f2b and clean-clone sign-off run on commit 7ca7799, extracted core)
      - no
    * - correction gain error left after the trim factor
      - 0.10
@@ -343,7 +343,7 @@ measurement are printed as such.
    * - ibias within 5% of its 27 C value over temperature, through the stack
      - 0.10
      - 1.249
-     - ff_hot (signoff sim run on commit fc29f2b, model from block runs of the extracted core)
+     - ff_hot (clean-clone sign-off run on commit 7ca7799, model from block runs of the extracted core)
      - no
    * - comparator delay (its straight part is corrected with the resistor's drift and its bend is in the curvature line)
      - 0.00
@@ -373,7 +373,7 @@ measurement are printed as such.
    * - the row as measured, against its limit
      - 1.00
      - 0.852
-     - ff_hot (signoff sim run on commit fc29f2b, extracted core)
+     - ff_hot (clean-clone sign-off run on commit 7ca7799, extracted core)
      - yes
 
 .. list-table:: Supply row, ±0.75% from 1.62 to 1.98 V at 27 C
@@ -418,7 +418,7 @@ measurement are printed as such.
    * - the row as measured, against its limit
      - 0.75
      - 0.281
-     - tt (signoff sim run on commit fc29f2b, extracted core)
+     - tt (clean-clone sign-off run on commit 7ca7799, extracted core)
      - yes
 
 .. list-table:: Trim row, ±0.5% of 8.00 MHz at 27 C and 1.8 V
@@ -453,7 +453,7 @@ measurement are printed as such.
    * - the row as measured, against its limit
      - 0.50
      - -0.309
-     - ss_cold (clean-clone sign-off run on commit 291ca1e, extracted core (oscillator unchanged since))
+     - ss_cold (clean-clone sign-off run on commit 7ca7799, extracted core)
      - yes
 
 The budget's tool reports three temperature lines over their allocation:

@@ -70,38 +70,41 @@ It then latches the code, raises done and powers the sensor down.
 ## Results
 
 The extracted column ("ext") is from `signoff run signoff/surtick.toml` in a
-clean clone through `.ci/run` on commit 291ca1e (verdict SIGNOFF OPEN, every
+clean clone through `.ci/run` on commit 7ca7799 (verdict SIGNOFF OPEN, every
 failure on the list of open items), with rc_core, bias_mirror and
 comparator extracted from their layout (capacitance only) and the other
 blocks as schematics. The model column ("model") is from the same run: the
 sweep bench's real-number model with the controller, its parameters from
 block runs of the extracted core at the corner. The schematic column
-("sch") is from `signoff sim ... --schematic` on commit 955dcb9, the design
-before the 10 uA mirror reference, and has not been rerun since. The
+("sch") of the cal, sweep and loop rows is from `signoff sim ...
+--schematic` on commit fc29f2b (the same sensor, with the loop deck still
+at reltol 1e-4); its other rows are from commit 955dcb9, the design before
+the 10 uA mirror reference and the new sensor, and have not been rerun. The
 corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.62 V,
 -20 C) and ff_hot (ff devices, low R and C, 1.98 V, 85 C).
 
 | row (bench) | limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ss_cold model | ff_hot sch | ff_hot ext | ff_hot model |
 |---|---|---|---|---|---|---|---|---|---|---|
-| trim accuracy, % (trim) | ±0.5 | +0.033 | -0.207 (trim 80) |  | +0.306 | -0.309 (trim 34) |  | +0.135 | +0.122 (trim 153) |  |
+| trim accuracy, % (trim) | ±0.5 | +0.033 | -0.208 (trim 80) |  | +0.306 | -0.309 (trim 34) |  | +0.135 | +0.121 (trim 153) |  |
 | drift over -20 to 85 C after calibration, % (cal; model: sweep in 5 K steps) | 1.0 | 0.879 | 0.431 | 0.356 | 0.579 | 0.582 | 0.530 | **1.143** | 0.852 | 0.595 |
-| the same with ibias ±5% over temperature, % (sweep) | 1.0 | 2.022 |  | **1.489** | 1.350 |  | **1.506** | 2.221 |  | **1.844** |
+| the same with ibias ±5% over temperature, % (sweep) | 1.0 | **2.022** |  | **1.489** | **1.350** |  | **1.506** | **2.221** |  | **1.844** |
 | drift over 1.62 to 1.98 V after calibration, % (cal; model: sweep) | 0.75 | 0.163 | 0.281 | 0.216 | 0.206 | 0.171 | 0.394 | 0.150 | 0.253 | 0.120 |
 | model against transistors, calibrated at -20, 27, 85 C, % (cal) | 0.3 | 0.238 | 0.081 |  | 0.119 | 0.095 |  | 0.215 | 0.214 |  |
 | raw drift at -20 / 85 C, % (cal) |  | +2.34 / -3.35 | +2.42 / -3.42 |  | +2.36 / -3.36 | +2.42 / -3.41 |  | +2.28 / -3.28 | +2.40 / -3.38 |  |
 | best slope at the corner, LSB (cal) |  | 69.50 | 78.00 |  | 77.50 | 86.75 |  | 68.25 | 79.00 |  |
 | count at -20 / 27 / 85 C (cal) |  | 314 / 277 / 237 | 315 / 278 / 237 |  | 313 / 281 / 245 | 315 / 283 / 246 |  | 296 / 256 / 218 | 295 / 255 / 218 |  |
 | frequency sigma/mean, 30 mismatch samples, % (osc) | 1.5 | 0.390 | 0.285 |  |  |  |  |  |  |  |
-| supply current, calibration off, uA (osc) | 100 | 48.2 | 58.2 |  |  |  |  |  |  |  |
+| supply current, calibration off, uA (osc) | 100 | 48.2 | 57.7 |  |  |  |  |  |  |  |
 | first full period after en, worst of -20 and 85 C, us (startup) | 2.0 | 0.220 | 0.243 |  | 0.285 | 0.315 |  | 0.164 | 0.184 |  |
-| whole loop: frequency after calibration against 8 MHz, % (loop) | ±0.5 | +28.801 | -0.209 |  |  |  |  |  |  |  |
-| whole loop: done, ring stopped, clock runs on (loop) | 1 | 1 | 1 |  | 1 | 1 |  | 0 | 1 |  |
-| whole loop: count and code seen (loop) |  | 226, 16 | 279, 32 |  | 350, 54 | 416, 63 |  | 125, 0 | 161, 0 |  |
+| whole loop: frequency after calibration against 8 MHz, % (loop) | ±0.5 | **+28.801** | -0.216 |  |  |  |  |  |  |  |
+| whole loop: done, ring stopped, clock runs on (loop) | 1 | 1 | 1 |  | 1 | 1 |  | **0** | 1 |  |
+| whole loop: count and code seen (loop) |  | 226, 16 | 278, 32 |  | 350, 54 | 414, 63 |  | 125, 0 | 161, 0 |  |
 | whole loop: RC periods from en_cal to done (loop) | 80 | 47 | 47 |  | 47 | 47 |  | 47 | 47 |  |
 | sensing path current after done, uA (loop) | 0.5 |  |  |  |  |  |  | 0.096 | 0.096 |  |
-| vreg change from 1.62 to 1.98 V, mV (regulator) | 5 | 0.88 | 0.90 |  | 1.79 | 1.44 |  | 0.79 | 0.80 |  |
+| vreg change from 1.62 to 1.98 V, mV (regulator) | 5 | 0.88 | 1.33 |  | 1.79 | 2.80 |  | 0.79 | 1.20 |  |
 
-Figures in bold miss their limit and stand in `signoff/pending`. The
+Figures in bold miss their limit; those of the ext and model columns stand
+in `signoff/pending`, and the schematic's are explained below. The
 controller's rows (logic and flow benches, no corners) are met: the
 self-checking bench around the model reports 0 failures in 69 cases, the
 reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd
@@ -128,12 +131,14 @@ The drawn core covers 21,580 um² (rc_core), 4,369 um² (bias_mirror) and
 The design constants fit the drawn core: typical trim T0 = 80, N0 = 94 and
 the design slope 77 LSB (0.301 codes per count). The best slopes printed at
 the corners span 78 to 86.75 on the extracted core. The schematic has no
-wiring capacitance, so its trims are higher, its fine step's share of C
-strays from what N0 and T0 assume, and its best slopes fall to 68 to 78;
-it misses the temperature row at ff_hot (1.143%), where the extracted core,
+wiring capacitance, so its trims are higher (120, 61 and 217) and its best
+slopes lower (68 to 78) than those of the extracted core, for which N0, T0
+and the slope were set; it misses the temperature row at ff_hot (1.143%),
+where the extracted core,
 which the row judges, holds 0.852%. The loop bench carries the typical trim
 and the stored count of the extracted tt run, so it runs the schematic's
-clock fast.
+clock fast, and at ff_hot its code clamps at 0, which its function figure
+counts as a failure.
 
 One row is not met: the project's own row for the drift over temperature
 with ibias moved ±5% misses at every corner, because the ring's count
@@ -145,16 +150,16 @@ every corner since the sensor of attempt 5 in the design notes. The
 stretch row of ±0.5% over temperature is missed at ss_cold and ff_hot. Runs
 outside the sign-off are in `doc/design_runs.rst`.
 
-The clean-clone run of `.ci/run` on commit 291ca1e took 26.2 minutes of
-wall time and 117 CPU-minutes on 8 cores (the build, the tests and the four
-sign-off runs, which run side by side), against 30 and 120; a design run of
-one or two ngspice processes shared the machine for its first 22 minutes.
-Run alone on commit 09161b1 (documents and open items only changed), the
-same check took 21.6 minutes and 100 CPU-minutes with the same verdicts.
-ngspice's analysis time, the wall clock of each run, came to 28.9 minutes
-for the loop bench (12.7 at ss_cold), 26.9 for cal, 16.4 for osc, 10.0 for
-trim, 9.0 for sweep, 5.6 for startup and 1.7 for regulator; the flow took
-about 10 CPU-minutes.
+The clean-clone run of `.ci/run` on commit 7ca7799 took 19.9 minutes of
+wall time and 103.1 CPU-minutes on 8 cores (the build, the tests and the
+four sign-off runs, which run side by side), against 30 and 120. ngspice's
+analysis time, the wall clock of each run, came to 26.1 minutes for the cal
+bench, 14.9 for loop (6.4 at ss_cold), 12.0 for osc, 9.3 for trim, 8.7 for
+sweep, 5.7 for startup and 1.6 for regulator; the planted faults took 428 s
+of wall time after the benches, most of it the ring fault's sweeps at the
+three corners. The run before, on commit 3f55903 with the loop deck at
+reltol 1e-4 and the longer osc run, was green too but took 29.2 minutes and
+133.6 CPU-minutes (doc/design_notes.rst, CI over its CPU budget).
 
 ## Ports
 
