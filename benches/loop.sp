@@ -67,7 +67,7 @@ rcode0 code0_drive code0 500
 xdone_load done 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * ngspice's default reltol: the ring's edges at 1e-4 doubled the run, and the loop's
-* frequency, count and done agree with a 1e-4 run within 0.01% and one count
+* frequency, count and done agree with a 1e-4 run within 0.01% and two counts
 .option reltol=1e-3
 
 .control

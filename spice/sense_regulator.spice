@@ -28,7 +28,7 @@ xgate_clamp istack en_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as
 * bias stack
 * copy of follower_low, cancels its vgs and body effect
 xstack_n istack istack stack_mid vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* l=1.75 sets vreg about 0.1 V over the ring pmos threshold, for the count's straightness
+* l=1.75 lifts vreg about 90 mV over a 1 um diode, which straightens the count at ff
 xstack_p stack_mid vss vss stack_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=1.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire load
 xwire_gate istack vss sky130_fd_pr__cap_mim_m3_1 w=0.85 l=0.85

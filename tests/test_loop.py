@@ -1,5 +1,9 @@
+import re
+from pathlib import Path
+
 import pytest
 
+from surtick.design import DESIGN_SLOPE
 from surtick.loop import window_count
 from surtick.measure import MeasureError
 
@@ -32,3 +36,15 @@ def test_window_count_ring_enabled_before_clock():
     clock = edges(125e-9, 60, first=100e-9)
     with pytest.raises(MeasureError):
         window_count(clock, edges(10e-9, 700), 50e-9)
+
+
+def test_loop_pins_match_the_design():
+    # the deck ties slope and count27 off by hand, and the post reads count27 from the configuration
+    root = Path(__file__).resolve().parent.parent
+    deck = (root / "benches" / "loop.sp").read_text()
+    pins = re.search(r"^actrl \[(.*?)\]", deck, re.M | re.S)[1].replace("+", " ").split()
+    levels = "".join("1" if pin == "d_high" else "0" for pin in pins[12:34])
+    assert len(levels) == 22
+    assert int(levels[:10], 2) == DESIGN_SLOPE
+    configured = re.search(r"--count27 (\d+)", (root / "signoff" / "surtick.toml").read_text())
+    assert int(levels[10:], 2) == int(configured[1])

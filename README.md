@@ -105,9 +105,9 @@ corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.62 V,
 
 Figures in bold miss their limit; those of the ext and model columns stand
 in `signoff/pending`, and the schematic's are explained below. The
-controller's rows (logic and flow benches, no corners) are met: the
-self-checking bench around the model reports 0 failures in 69 cases, the
-reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd
+controller's rows (logic and flow benches, no corners) are met in the same
+run: the self-checking bench around the model reports 0 failures in 69
+cases, the reset test 0 unknown outputs, and the stock OpenROAD flow on sky130hd
 routes with 0 violations, with a worst slack of 0.645 ns at the slow and
 0.194 ns at the fast Liberty corner with 5% derate, and 9.3 uA of
 controller current at 8 MHz with the ring stopped (typical corner).
