@@ -330,6 +330,21 @@ Osc bench too short at a crossing
    and has since been cut to 1.5 us with 0.6 us of settling, once the
    cascode bias settled faster (see Slow cascode bias).
 
+Model block runs under mismatch
+   ``make mismatch`` gave no result for samples 7 and 8: the cal bench's
+   model block runs time one side's ramp without chopping, so the
+   comparator's offset under mismatch moved the crossing of sample 7's ramp
+   at -20 C out of its window, and sample 8's loop-delay run saw no phase
+   change after its crossing. Not fixed; listed in ``signoff/pending``. The
+   six other samples meet the temperature row.
+
+Regulator below the supply range at a crossing
+   At ss, 85 C, the crossing bench spans 1.458 to 1.782 V and vreg moved
+   5.75 mV with the longer stack diode's higher vreg, against 3.66 mV
+   before; the cause at the low end was not run down further. Over
+   the specified 1.62 to 1.98 V it moves 1.80 mV. Not changed; listed in
+   ``signoff/pending``.
+
 Controller
 ----------
 
