@@ -159,7 +159,12 @@ sweep, 5.7 for startup and 1.6 for regulator; the planted faults took 428 s
 of wall time after the benches, most of it the ring fault's sweeps at the
 three corners. The run before, on commit 3f55903 with the loop deck at
 reltol 1e-4 and the longer osc run, was green too but took 29.2 minutes and
-133.6 CPU-minutes (doc/design_notes.rst, CI over its CPU budget).
+133.6 CPU-minutes (doc/design_notes.rst, CI over its CPU budget). Two
+later clean-clone runs of the same circuits and benches, on commits c2cd49c
+and c446e1a (documents, a test and comments changed), gave the same
+figures and took 19.6 minutes and 103.6 CPU-minutes, and 23.0 minutes and
+117.7 CPU-minutes, with every bench about 15% slower in the second; the CPU
+budget's margin is therefore thin.
 
 ## Ports
 
