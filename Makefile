@@ -5,7 +5,7 @@ MODEL := rtl/surtick_model.sv
 DRAWN := rc_core bias_mirror comparator
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl layout pictures curves jitter head-model crossings cal-crossings sweep-crossings linearity mismatch test signoff clean
+.PHONY: all netlist rtl layout pictures curves jitter head-model crossings cal-crossings sweep-crossings linearity mismatch loop-tracking test signoff clean
 
 all: netlist rtl layout
 
@@ -77,6 +77,15 @@ sweep-crossings: all
 
 linearity: all
 	signoff sim benches/crossings.toml linearity --corner tt,ss_cold,ff_hot --out $(BUILD)/linearity
+
+# the whole loop at tt with track = 1 through the first tracking recalibration, too long for CI;
+# the deck is the loop bench's with the track pins at 1 and a fixed 24 us run
+loop-tracking: all
+	mkdir -p $(BUILD)/loop_tracking
+	sed -e 's/ track_code=0$$/ track_code=1/' -e '/^stop when v(done)/,/^end$$/c tran 0.5n 24u' \
+		benches/loop.sp > $(BUILD)/loop_tracking/loop_tracking.sp
+	grep -q ' track_code=1$$' $(BUILD)/loop_tracking/loop_tracking.sp
+	signoff sim benches/crossings.toml loop_tracking --corner tt --out $(BUILD)/loop_tracking/run
 
 mismatch: all
 	signoff sim signoff/surtick.toml cal --corner tt --samples 8 -j 4 --out $(BUILD)/mismatch

@@ -3,7 +3,7 @@
 // runs the controller's code arithmetic once on plusargs, for the cal bench
 module code_eval;
     logic [11:0] count, count27;
-    logic [9:0] slope;
+    logic [9:0] slope, slope_hot;
     logic [7:0] trim;
     logic [5:0] code;
     int value;
@@ -17,6 +17,8 @@ module code_eval;
         count27 = 12'(value);
         if (!$value$plusargs("slope=%d", value)) $fatal(1, "+slope= missing");
         slope = 10'(value);
+        if (!$value$plusargs("slope_hot=%d", value)) $fatal(1, "+slope_hot= missing");
+        slope_hot = 10'(value);
         if (!$value$plusargs("trim=%d", value)) $fatal(1, "+trim= missing");
         trim = 8'(value);
         #1 $display("code = %0d", code);

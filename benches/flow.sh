@@ -21,12 +21,21 @@ mkdir -p "$work"
   fail "the flow stopped, see $out/flow.log"
 }
 
+# ring_clk flops fed by clk-domain logic in the synthesized netlist
+netlist=$work/results/sky130hd/surtick/base/1_2_yosys.v
+[[ -s $netlist ]] || fail "no synthesized netlist in $netlist"
+crossings=$(python3 -m surtick.crossings count "$netlist" 2>"$out/crossings.log") || {
+  cat "$out/crossings.log" >&2
+  fail "the crossing count stopped"
+}
+[[ $crossings =~ ^unsafe_crossings\ =\ [0-9]+$ ]] || fail "crossing count printed '$crossings'"
+
 # routing
 metrics=$work/logs/sky130hd/surtick/base/5_2_route.json
 [[ -s $metrics ]] || fail "no routing metrics in $metrics"
 violations=$(jq -e '."detailedroute__route__drc_errors"' "$metrics") || fail "no violation count in $metrics"
 [[ $violations =~ ^[0-9]+$ ]] || fail "violation count '$violations' is not a number"
-figures="route_violations = $violations"
+figures="route_violations = $violations"$'\n'"$crossings"
 
 # slack with 5% derate, and current at the typical library with the ring
 # stopped and clk at 8 MHz (flow/report.tcl)

@@ -1,34 +1,37 @@
 `timescale 1ns / 1ps
 
 module reset_tb;
-    logic clk, ring_clk, en, en_cal;
+    logic clk, ring_clk, en, en_cal, slow_en;
     logic [7:0] trim;
-    logic [9:0] slope;
+    logic [9:0] slope, slope_hot;
+    logic [3:0] track;
     logic [11:0] count27;
-    logic ring_en, done;
+    logic ring_en, done, clk_slow;
     logic [5:0] code;
 
-    logic [7:0] unknown_bits = '0;
+    logic [8:0] unknown_bits = '0;
     int checks = 0;
 
     surtick_ctrl controller (
-        .clk, .ring_clk, .en, .en_cal, .trim, .slope, .count27, .ring_en, .code, .done
+        .clk, .ring_clk, .en, .en_cal, .slow_en, .trim, .slope, .slope_hot, .count27, .track, .ring_en, .code,
+        .done, .clk_slow
     );
 
     // Icarus reports $isunknown of a concatenation as 1 whatever its bits, so each
     // bit is tested on its own
-    function automatic logic [7:0] unknown(logic [7:0] value);
-        logic [7:0] result;
-        for (int index = 0; index < 8; index++) result[index] = value[index] !== 1'b0 && value[index] !== 1'b1;
+    function automatic logic [8:0] unknown(logic [8:0] value);
+        logic [8:0] result;
+        for (int index = 0; index < 9; index++) result[index] = value[index] !== 1'b0 && value[index] !== 1'b1;
         return result;
     endfunction
 
     task automatic sample(string phase);
-        logic [7:0] seen;
-        seen = unknown({ring_en, done, code});
+        logic [8:0] seen;
+        seen = unknown({ring_en, done, code, clk_slow});
         checks++;
         if (seen != 0)
-            $display("unknown %s at %0.1f ns: ring_en %b, done %b, code %b", phase, $realtime, ring_en, done, code);
+            $display("unknown %s at %0.1f ns: ring_en %b, done %b, code %b, clk_slow %b", phase, $realtime, ring_en,
+                     done, code, clk_slow);
         unknown_bits |= seen;
     endtask
 
@@ -44,9 +47,9 @@ module reset_tb;
     end
 
     initial begin
-        logic [7:0] unset;
-        #2 unset = unknown({ring_en, done, code});
-        $display("outputs unknown before en falls: %0d of 8", $countones(unset));
+        logic [8:0] unset;
+        #2 unset = unknown({ring_en, done, code, clk_slow});
+        $display("outputs unknown before en falls: %0d of 9", $countones(unset));
 
         // reset with every other input unknown
         #18 en = 1'b0;
@@ -61,10 +64,12 @@ module reset_tb;
         en_cal = 1'bx;
         repeat (4) @(negedge clk) sample("with en low");
 
-        // en high, no calibration, static words still unknown
+        // en high, no calibration, static words still unknown; clk_slow runs
+        // through two of its periods
         en_cal = 1'b0;
+        slow_en = 1'b1;
         @(negedge clk) en = 1'b1;
-        repeat (60) @(negedge clk) sample("after en rises");
+        repeat (500) @(negedge clk) sample("after en rises");
 
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", $countones(unknown_bits));
@@ -72,7 +77,7 @@ module reset_tb;
     end
 
     initial begin
-        #100_000;
+        #200_000;
         $fatal(1, "reset_tb: time-out");
     end
 endmodule

@@ -22,6 +22,11 @@ def records(runs):
         if len(paths) != 1:
             raise SystemExit(f"curves: {runs / corner} holds {len(paths)} sweep records, one needed")
         found[corner] = json.loads(paths[0].read_text())
+        table = paths[0].with_name("track.txt")
+        if not table.is_file():
+            raise SystemExit(f"curves: {table} is missing (the sweep's tracking record did not run)")
+        found[corner]["track"] = [[float(value) for value in line.split()] for line in table.read_text().splitlines()
+                                  if line and not line.startswith("#")]
     return found
 
 
@@ -89,6 +94,27 @@ def code(found, out):
     figure.savefig(out / "curve_code.png", dpi=100)
 
 
+def tracking(found, out):
+    figure, axes = plot.subplots(figsize=SIZE)
+    for corner, record in found.items():
+        rows = record["track"]
+        times = [row[0] * 1e-3 for row in rows]
+        axes.fill_between(times, [row[4] for row in rows], [row[5] for row in rows], step="post",
+                          color=STYLE[corner], alpha=0.6, linewidth=0, label=corner)
+    axes.axhspan(-1, 1, color="0.92", zorder=0)
+    temperature = axes.twinx()
+    rows = found["tt"]["track"]
+    temperature.step([row[0] * 1e-3 for row in rows], [row[1] for row in rows], where="post", color="0.4",
+                     linestyle=":", linewidth=1)
+    temperature.set_ylabel("temperature (C), dotted")
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("f / f(27 C) - 1 (%)")
+    axes.set_title("tracking at track = 1, model, two slopes; the supply moves last, at -20 C", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "curve_tracking.png", dpi=100)
+
+
 def startup(runs, out):
     paths = sorted((runs / "tt").glob("spec/startup/*27*/power_up/waves.txt")) or sorted(
         (runs / "tt").glob("spec/startup/*/power_up/waves.txt"))
@@ -115,6 +141,7 @@ def main(runs, out):
     temperature(found, out)
     supply(found, out)
     code(found, out)
+    tracking(found, out)
     startup(runs, out)
 
 

@@ -82,9 +82,18 @@ Ports
    * - slope[9:0]
      - input, static
      - signed slope in codes per count at the typical trim, two's complement with 8 fraction bits; the design value is 77 (0.301 codes per count)
+   * - slope_hot[9:0]
+     - input, static
+     - slope used when the count is below count27 (above 27 C), same format as slope; equal to slope gives the single-slope code
    * - count27[11:0]
      - input, static
      - ring count stored at 27 C
+   * - track[3:0]
+     - input, static
+     - 0 calibrates on en_cal only; n from 1 to 15 recalibrates every 2^(n+5) clock periods after the first calibration (see Modes)
+   * - slow_en
+     - input
+     - high runs clk_slow; low holds it low
    * - clk_out
      - output
      - the clock, 8.00 MHz after trim
@@ -94,6 +103,9 @@ Ports
    * - done
      - output
      - set when the code is latched; cleared by the next calibration or by en low
+   * - clk_slow
+     - output
+     - clk_out divided by 244 + 9/64, 32.768 kHz at 8.00 MHz
 
 Operating conditions
 --------------------
@@ -465,6 +477,100 @@ spread and the curvature have no measurement of their own yet; the model's
 sweep shows them together (see Curves).
 
 
+Modes
+-----
+
+Every mode pin at its default (slope_hot equal to slope, track at 0,
+slow_en low) gives the behaviour that the electrical characteristics
+above describe.
+
+Two slopes
+   The calibrated error of a single slope is bowed: both ends of the
+   temperature range read low at every corner, because the resistor's
+   curvature and the ring's differ. slope_hot is used when the count lies
+   below count27 (above 27 C) and slope when it lies at or above it. The
+   recommended pins are slope = 60 and slope_hot = 90 (0.234 and 0.352
+   codes per count). The pair was chosen from the best cold and hot slopes
+   that the cal bench prints at tt, ss_cold and ff_hot and on the fixed-seed
+   mismatch samples at tt. On the extracted core the best pairs are
+   65.25 / 92.75 at tt, 77.25 / 99.25 at ss_cold and 61.75 / 97.75 at
+   ff_hot (cal bench, ``signoff sim`` on the working tree of this
+   revision), and the recommended pair gives 0.063%, 0.250% and 0.184%
+   over temperature where one slope gives 0.594%, 0.577% and 0.696%. The stored count is searched with both pins set, as in
+   the single-slope procedure. A part's own best pair can be found at test
+   by calibrating at two further temperatures, but the recommended pair
+   needs no such step.
+
+Tracking
+   With track = n (1 to 15) the controller starts a recalibration every
+   2^(n+5) clock periods, counted from one start to the next, once the
+   first calibration has finished. A tracking recalibration keeps the code
+   in use and done stays high. The count, taken at that code, is converted
+   to its code-32 value by the exact ratio
+   (N0 + trim) / (N0 + trim + ρ'·(code - 32)), and the code then moves at
+   most one LSB toward the code that the converted count gives, so the
+   clock never steps by more than one fine step (0.17% to 0.34%). A rising
+   edge of en_cal always aborts a tracking recalibration and starts a full
+   calibration from code 32 with done low. track may change at any time
+   and takes effect at the next interval. The sensing path runs for 44
+   periods of every interval. Its average current is below, from the
+   whole-loop runs' sensing current while the ring runs (8.2 uA at tt,
+   8.7 uA at ss_cold, 8.5 uA at ff_hot) and after done (0.10 uA at ff_hot).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - track
+        - interval, periods
+        - interval at 8 MHz
+        - average sensing current, worst corner, uA
+      * - 1
+        - 64
+        - 8 us
+        - 6.0
+      * - 2
+        - 128
+        - 16 us
+        - 3.0
+      * - 3
+        - 256
+        - 32 us
+        - 1.5
+      * - 4
+        - 512
+        - 64 us
+        - 0.82
+      * - 5
+        - 1,024
+        - 128 us
+        - 0.46
+      * - 6
+        - 2,048
+        - 256 us
+        - 0.28
+      * - 10
+        - 32,768
+        - 4.1 ms
+        - 0.11
+      * - 15
+        - 1,048,576
+        - 131 ms
+        - 0.10
+
+   track = 5 is the least setting that keeps the average within the
+   specification's 0.5 uA for the sensing path. At one LSB (about 4 K of
+   raw drift) a recalibration, track = 15 follows about 30 K a second.
+
+clk_slow
+   clk_out is divided by 244 or 245 under a 6-bit accumulator that adds 9
+   each slow period and uses 245 on its carry, so the average ratio is
+   exactly 15625/64 and clk_slow's error is the oscillator's own. A slow
+   period is 122 clock periods high and 122 or 123 low: 30.500 or
+   30.625 us at 8.00 MHz, 30.518 us (32.768 kHz) on average, with a duty
+   of 50.0% or 49.8%. slow_en is sampled at the end of a low phase, so
+   clk_slow starts and stops without a runt pulse, and it is held low while
+   slow_en is low.
+
 Tester procedure
 ----------------
 
@@ -526,8 +632,8 @@ Recalibration
    code. On a part running away from 27 C the clock therefore steps by the
    old code's offset from 32, 0.25% a code, for 5.75 us and back: about
    2.7% (11 codes) at -20 C and 3% (12 codes) at 85 C at tt. A system that
-   cannot tolerate the step recalibrates only while the clock is not used
-   for timing.
+   cannot tolerate the step uses tracking (see Modes), which keeps the code
+   in use while it measures and moves it by at most one LSB.
 
 Jitter (estimate)
 -----------------

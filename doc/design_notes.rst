@@ -442,3 +442,197 @@ Benches after the faster mirror
    runs until four edges are expected (and longer only if they are not
    there), and the loop deck stops 1.8 us after done. The clean-clone run
    came to 28.8 minutes and 129 CPU-minutes before KLU, against 44.5 and 235.
+
+Sensor kick
+-----------
+
+Copy charge on the mirror's gate lines
+   Switching the sensor moved the clock. In the kick deck on the extracted
+   core, ring_en rising lengthened one period by 0.95% at tt, and ring_en
+   falling shortened one by 1.05% at ff_hot (0.33% at ss_cold). The istack
+   copy caused it. While the ring is off its inner nodes float
+   to vdds, and when the drain switches close xs1 falls by 0.32 V and xs1c
+   by 0.80 V (tt). The cascode xcs changes from a full triode channel to
+   saturation and takes about 27 fC from pstack (estimated from its gate
+   area), and xms takes a few fC from pbias. Probed at tt, pstack fell 145 mV, pcasc 51 mV and pbias 7.4 mV,
+   and because the sink at the bottom of rcasc takes a fixed 10 uA, the
+   reference diode had to supply the charge back: ib rose by about 5% for
+   tens of nanoseconds, and the resistor side of the next crossing sat
+   15 mV high. The drawn wiring added 3.0 fF from ring_enb to pcasc, where
+   their lanes ran side by side. With the copy's gates held on ideal
+   sources in a scratch deck the kick fell to 0.35% (xcs's gate), 0.15%
+   (with the ring_en and ring_enb wiring to the three lines also removed)
+   and 0.02% (xms's gate as well). The regulator's istack
+   node, the ring_en inverter and the supplies left 0.015% or less, a small
+   shift of the period while the ring runs.
+
+   The fix has four parts:
+
+   * xcs is w=1 l=0.5, a sixteenth of its former gate area.
+   * A dummy (lvt w=1 l=2, gate on pbias, source and drain on ring_en)
+     returns xms's charge, and a pull-up on xs1 gated by ring_en brings xs1
+     back to vdds within a nanosecond of ring_en falling, so that the two
+     charges meet in time. The dummy is sized together with the 1 fF of
+     wiring it adds from ring_en to pbias.
+   * A 0.8 pF MOS bypass (lvt w=20 l=5) on pbias takes what the dummy
+     leaves over.
+   * pcasc's lane and lower track are drawn away from ring_enb (0.10 fF
+     left).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - kick before, % (row 0.1)
+        - 0.953
+        - 0.333
+        - 1.050
+      * - kick after, %
+        - 0.030
+        - 0.025
+        - 0.020
+      * - the same with ring_en 48 to 80 ns later, %
+        -
+        - 0.025
+        - 0.021
+      * - ring frequency, 1.62 / 1.98 V, change
+        - +2.0 / +2.3%
+        - +0.4 / +1.0%
+        - +5.3 / +5.5%
+      * - vreg change from 1.62 to 1.98 V, mV, before / after (row 5)
+        - 1.33 / 1.81
+        - 2.80 / 3.86
+        - 1.20 / 1.48
+
+   The smaller cascode has its costs. Its lower gate-source voltage puts
+   xs1 about 75 mV lower at tt, and xms, whose output conductance is high,
+   runs istack higher, so the ring runs faster (regulator bench). The
+   count moves with it, and the stored count, the design slope and the
+   model's constants must be fitted again: the loop bench at ff_hot, still
+   at count27 = 278, reads count 231 and code 22 against 220 and 17 before,
+   and its done figure falls to 0 on the code band. The short cascode also
+   follows vdds more, and vreg moves 1 mV more over supply at ss_cold. The
+   bypass lowers pbias's ripple from the core's own switching from 8.3 to
+   6.2 mV peak to peak, so the untrimmed clock at tt runs 0.10% faster
+   (7.9918 against 7.9835 MHz), and the supply current reads 57.4 uA
+   against 57.7. The first period after en at ss_cold, -20 C, ends at
+   0.331 us. The block grows from 4,369 to 4,658 um².
+
+   Other remedies were measured or weighed and not used:
+
+   * An RC between pbias and the copy's gate cannot be built small. A MOS
+     resistor with its gate on vss nearly turns off at ss_cold (pbias at
+     0.82 V), and the isolated gate still trailed pbias by 0.15 V after
+     1 us, so the clock drifted before ring_en rose. A poly resistor of
+     the megohm needed would be about a millimetre of res_high_po, and the
+     charge held on the copy's gate would move the count.
+   * A dummy on pstack for the w=4 l=2 cascode gave 0.048% at tt but 0.19%
+     at ss_cold (w=5 l=2), because at 1.62 V and -20 C the cascode sits
+     in triode (0.09 V across it) and its charge no longer tracks the
+     dummy's.
+   * Cascodes between the two sizes kept more charge: w=2 l=1 gave 0.073,
+     0.127 and 0.074% at tt, ss_cold and ff_hot, and w=4 l=1 0.115 and
+     0.182% at tt and ff_hot. xms keeps w=4 l=2, since its size sets
+     istack.
+   * Switches at the source of xms stay excluded (see Stack current
+     switched at the source).
+   * A slow gate for xsr (an inverter of l=4 and l=8 devices with 25 fF)
+     changed nothing (0.999% at tt), because the regulator's header lifts
+     istack within 20 ns whatever the switch does.
+   * A bias line of the copy's own needs a standing current of about 2 uA
+     while the ring is off, on vdds against sense_off_current and on vdd
+     the same waste.
+   * 0.8 pF on pstack made the kick worse (0.065% at tt) and left the
+     period that starts 0.35 us after en 0.14% long.
+
+Tracking controller
+-------------------
+
+Divider at the ring's rate
+   The first tracking controller stepped its divider one quotient bit a ring
+   cycle with a plain subtraction and built the count's product with N0 + trim
+   by a plain addition. The flow mapped both onto ripple full adders, and the
+   26-bit step took 13.7 ns against the ring's 6.67 ns period (worst slack
+   -6.53 ns at the slow corner). Dropping the flow's full-adder map for the
+   whole design brought the synthesized area to 56,700 um², and a
+   combinational divider read in Latch came to 53,500 um² with a path of
+   about 160 ns from the trim pins through the divider to the code, against
+   a 125 ns period less the pins' 25 ns of input delay. A divider
+   clocked by clk was not tried, because its 40 or so flops would run at
+   8 MHz all the time. Both ring-domain adders are now Kogge-Stone adders whose
+   span signals are kept through synthesis, the first step's load comes from
+   a flop of its own, and the divisor, which changes only while the code
+   settles after a latch, has a false path from the ring domain's copy of the
+   code. The flow then closes with 0.529 ns of slack at the slow corner and
+   0.205 ns at the fast one.
+
+Tracking interval at track 11 and above
+   The interval's end was decoded from interval + 5 taken in four bits, so
+   track 11 to 15 wrapped, and track 15 ended its interval after 16 periods
+   instead of 2^20 (logic bench, interval decode at track 15). The sum is now
+   five bits wide.
+
+Decode glitch invisible with the kit's models
+   The kit's Verilog models with UNIT_DELAY delay only their flops and switch
+   every gate in zero time, so the state bits changed together and the
+   decodes of the landed sequencer never glitched in Icarus. The logic bench
+   now runs the synthesized netlist on models made from the Liberty
+   functions, with a delay drawn for every gate and a clock-to-output delay
+   for every flop drawn again at each edge. On a netlist of the landed
+   sequencer (the new pins added and unused), the decode that feeds
+   clear_sync glitched 14 times in 40 calibrations (0.38 ns on average), and
+   2 of 24 calibrations with a ring edge placed within 2 ns after the end of
+   Read latched code 0 with done high.
+
+Code arithmetic at the ring's rate
+   The count fed the code arithmetic throughout the window, so its multiplier
+   switched at every ring edge, in the gate-level run as in the silicon. The
+   landed sequencer's netlist took 45 s for 40 calibrations in that run. The
+   arithmetic now sees the count only from the end of the window, and the
+   223 cases of the bench take about 20 s on the new netlist.
+
+Controller current
+   The flow's current at 8 MHz with the ring stopped rose from 9.3 to 28.1 uA,
+   against 5 uA in the plan's budget. The clk domain went from 22 to 66
+   flops, of which the tracking interval counter (24) and the clk_slow divider
+   (16) take most, and their clock tree grew with them; the power report
+   gives about 0.35 uA a flop with its share of the tree. Clock gating of the
+   interval counter while track is 0 and of the divider while slow_en is low
+   is the lever, and it is not done.
+
+Loop bench started with code 0
+   The whole-loop deck holds en low from time zero, so the controller's
+   asynchronous reset, which the behavioural RTL applies on an edge of en,
+   never acted before the first calibration. Its code outputs started at 0,
+   and the clock ran 8% fast at tt (114.9 against 125.3 ns), 11% at ss_cold
+   and 6% at ff_hot until the calibration set the code to 32 as ring_en
+   rose. That step was read as a kick of the sensor in the earlier loop runs.
+   The deck now ORs a 10 ns power-on pulse into the controller's en, as the
+   flops' level-sensitive reset would act in silicon, and the clock runs at
+   code 32 from its first period. The sensor's own kick is measured in the
+   kick deck.
+
+Refit on the kick-free mirror
+   The smaller istack cascode raised the ring's frequency by 2.0% at tt,
+   0.4% at ss_cold and 5.3% at ff_hot (regulator bench), so every corner's
+   stored count moved (283, 286 and 267 against 278, 283 and 255). With the
+   loop's old pins, ff_hot counted 231 and latched code 22 against the cal
+   bench's 17, and function_corners failed. The cal bench was rerun at the
+   three corners on the new mirror and the loop's pins were set from it
+   (trim 80, 34 and 154). N0, T0 and the design slope were kept: the
+   single-slope drift reads 0.594%, 0.577% and 0.696% (was 0.431%, 0.582%
+   and 0.852%), and ρ' was fitted to the fine-step runs at 0.433 (0.428 at
+   ff_hot to 0.438 at ss_cold).
+
+Tracking dithers at a code boundary
+   In the model's tracking record at ss_cold and ff_hot the code at
+   -20 C and 1.98 V alternates between two adjacent codes each
+   recalibration while en_cal gives one of them. A count taken at the code
+   in use is quantized before conversion, so its code-32 value lies within
+   about one count either side of en_cal's, and near a code boundary the
+   target flips with the code in use. Fitting ρ' to 0.433 (from the
+   placeholder 0.465) moved the miss at ff_hot from 85 C to -20 C but did not
+   remove it. The row stays open.

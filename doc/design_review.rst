@@ -273,3 +273,110 @@ The reader found no fault in the off-state leakage of the bank switches
 (about 0.5 nA for the off bank at ff, 85 C, or 0.005% of the branch
 current), in the coarse range (34 and 101 spare steps at ss_cold and
 ff_hot) or in the widths of the code arithmetic.
+
+Review of the modes and of the drawn core
+-----------------------------------------
+
+The plan for the modes that follow the specification's rows (two slopes,
+tracking, a second output frequency) and the whole macro was read by one
+reader who had no part in it (M1 to M5), working by hand calculation
+against the landed controller, netlists and whole-loop bench. The landed
+design with rc_core, bias_mirror and comparator drawn was then read as a
+whole (D1 to D4): netlists, layout scripts, benches, controller,
+configurations and the open items, with a clean-clone sign-off run, the
+whole-loop waveforms, the tester procedure and calibration on six
+fixed-seed mismatch samples at ss_cold and at ff_hot, one loop run and one
+synthesis of the controller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A first-order conversion of the tracking count leaves the code one
+       LSB low. At tt, -20 C and code 48 the true count is 328 and its
+       code-32 value 315, but count - round(count·ρ·16/174) gives 313,
+       because the loop delay does not scale with C.
+     - serious
+     - The count is converted by the exact ratio
+       (N0 + trim)/(N0 + trim + ρ'·(code - 32)) with ρ' = ρ(1 - 2τ/P)
+       fitted to the fine-step runs, divided sequentially.
+     - ``tracking_code`` (sweep bench, every corner) and the logic bench's
+       conversion cases.
+   * - M2
+     - A two-slope row at 0.5% would bind and cannot be shown met. With one
+       pin pair for every part, ss_cold at -20 C sums to about 0.50% of
+       gain spread, half a fine step and one count.
+     - serious
+     - The two-slope rows are printed and gate nothing. The locked rows
+       keep the single slope.
+     - ``temperature_drift_two_slope`` (cal bench) and
+       ``model_sweep_two_slope`` (sweep bench), every corner.
+   * - M3
+     - The obvious cures for the sensor kick break the off-current row. A
+       stack copy steered into a dummy load keeps about 2 uA on vdds after
+       done, and a gate parked at a rail and reconnected shares about 30 mV
+       onto pbias.
+     - serious
+     - The fix keeps ``sense_off_current`` and is judged at every corner
+       (design notes, sensor kick).
+     - ``sensor_kick`` and ``sense_off_current``.
+   * - M4
+     - An en_cal edge during a tracking recalibration is lost while done
+       stays high, so firmware waiting for done goes on with the old code.
+     - serious
+     - en_cal always aborts a tracking recalibration and starts a full one
+       from code 32 with done low, and no edge near a tracking start is
+       lost.
+     - Logic bench cases with en_cal in every state and around a tracking
+       start.
+   * - M5
+     - A 0.1% kick limit lies below the whole-loop deck's resolution at
+       reltol 1e-3, and the modes had no CPU line.
+     - serious
+     - The kick is judged in a deck of its own at reltol 1e-4 after its
+       noise floor on a steady clock was measured, and .ci/run prints the
+       CPU time.
+     - ``sensor_kick`` at every corner, and the CPU lines of .ci/run.
+   * - D1
+     - The ring counter samples the decodes state == Count and
+       state == Settle with ring_clk. A decode glitch from Read (011) to
+       Latch (100) caught by a ring edge clears the count and latches
+       code 0 with done high.
+     - serious
+     - Window and clear are flops of their own in the clk domain, and only
+       flop outputs are synchronized into the ring domain.
+     - ``clock_crossings`` (flow bench, counted on the synthesized netlist)
+       and the logic bench's gate-level run with random ring phases.
+   * - D2
+     - One slope does not hold the temperature row over mismatch at ff_hot.
+       One of six samples reads 1.076% (its count27 is 272 against 255),
+       and the nominal part reads 1.060% under the kit's other head model.
+     - serious
+     - The two-slope setting, its pins chosen over the corners and the
+       mismatch samples. The mismatch and head-model runs at every corner
+       follow once every block is drawn.
+     - ``temperature_drift_two_slope`` at every corner, and the mismatch
+       runs recorded in doc/design_runs.rst.
+   * - D3
+     - The loop bench fed the typical trim and count27 at every corner, so
+       ss_cold latched code 63 and ff_hot code 0 and function_corners still
+       read 1.
+     - moderate
+     - Each corner's loop run has that corner's own trim and stored count,
+       and function_corners also requires a code off the clamps within one
+       of the cal bench's code and the frequency within 1% of the corner's
+       27 C value.
+     - ``function_corners`` at every corner.
+   * - D4
+     - The trim's half step is quoted at the mean step (0.26%), while one
+       coarse step is 0.72% at ss_cold's trim of 34.
+     - moderate
+     - Not fixed yet. The datasheet and the measured budget are corrected
+       with the drawn bank's linearity at each corner's own trim.
+     - Open, listed in ``signoff/pending``.

@@ -356,3 +356,59 @@ Every step is positive, so both banks are monotonic at the three corners.
 The fine carry at 32 reads 0.49 LSB at ff_hot here against 0.11 in
 rc_core's own bench, which measures the step against its neighbours rather
 than against the bank's mean.
+
+Sensor kick
+-----------
+
+The kick deck (``benches/kick.sp``) was run by ``signoff sim
+signoff/surtick.toml kick --corner CORNER`` on the working tree with
+rc_core, bias_mirror and comparator extracted from their layout and the
+other blocks as schematics. Its noise floor comes from a copy of the same
+generated deck with ring_en held at 0, run by ngspice and judged by
+``python3 -m surtick.kick kick.txt --vdd V --quiet-from 1.2e-6``. Before
+the fix the deck ran to 3.05 us, and it now ends at 2.75 us, three ss_cold
+periods after ring_en falls. The periods judged are the same in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - noise floor before the fix, %
+     - 0.0043
+     - 0.0062
+     - 0.0014
+   * - kick before the fix, %
+     - 0.953
+     - 0.333
+     - 1.050
+   * - noise floor after the fix, %
+     - 0.0018
+     - 0.0058
+     - 0.0022
+   * - kick after the fix, % (row 0.1)
+     - 0.030
+     - 0.025
+     - 0.020
+   * - CPU time of the kick deck, s
+     - 108
+     - 87
+     - 96
+
+The CPU times were taken by ``/usr/bin/time`` on the generated deck, one
+thread, with the machine carrying about ten processes. The steady period
+is the mean of the four periods before ring_en rises, 125.13, 162.75 and
+95.01 ns after the fix. After the fix the largest deviation at ss_cold
+and ff_hot is the shift of about 0.02% that the period keeps while the
+ring runs, and at tt it is the period in which ring_en rises.
+
+The loop bench (``signoff sim signoff/surtick.toml loop --corner ff_hot``,
+the loop deck as it stood in the working tree) was run on the fixed block
+and, in a copy of the generated deck, on the block before the fix. Before
+the fix the period in which ring_en rose was 127.93 ns against 129.36 ns,
+and after it 129.15 ns against 129.16 ns. sense_off_ua reads 0.104 after
+the fix against 0.096. The count (231 against 220) and code (22 against
+17) show the faster ring, and the loop's done figure reads 0 until the
+stored count and the constants are fitted again.

@@ -111,6 +111,10 @@ set kinds {
     p1       {sky130_fd_pr__pfet_01v8 1 0.15 bottom top}
     p2       {sky130_fd_pr__pfet_01v8 2 0.15 bottom top}
     p4       {sky130_fd_pr__pfet_01v8 4 0.15 bottom top}
+    cascode1 {sky130_fd_pr__pfet_01v8_lvt 1 0.5 bottom top}
+    pullup   {sky130_fd_pr__pfet_01v8 2 0.5 bottom top}
+    charge   {sky130_fd_pr__pfet_01v8_lvt 1 2 bottom top}
+    bypass   {sky130_fd_pr__pfet_01v8_lvt 20 5 bottom top}
 }
 
 proc parameters {kind} {
@@ -205,11 +209,13 @@ proc rail {y x0 x1} {
 }
 
 # channels
-channel top 3.5 0.7 {vdd xs1 xs1c xs2 istack ring_enb}
+channel top 3.5 0.7 {vdd xs1 xs1c xs2 istack ring_enb ring_en}
 channel row 1.3 -0.7 {xx xr xa xb}
 channel upper -8.9 -0.7 {ia ib pbias pcasc pstack enb enp ring_enb ring_en}
 channel middle -24.3 -0.7 {en enb ring_en enp}
-channel lower -34.1 -0.7 {nk enb enp ring_enb pcasc}
+# pcasc keeps away from ring_enb here and among the lanes, where 3 fF between
+# them kicked pcasc at every ring_en edge
+channel lower -34.1 -0.7 {pcasc nk enb enp ring_enb}
 channel stacked -36.0 -0.7 {nd}
 set track(stacked,ns) -37.5
 set track(stacked,nk) $track(lower,nk)
@@ -263,18 +269,26 @@ drop upper pbias [expr {1.5 * $pitch}] 2.14 h
 drop upper pcasc [expr {2.5 * $pitch}] [expr {$ycascode - 2.14}] h
 
 # istack on its own well, tied to vdds
-mos xms island 62.0 0
-mos xcs island 65.43 0
 # different kinds keep apart, as their tap rings would not line up
-mos xse p2 68.535 [expr {2.655 - [lindex [extent p2] 1]}]
-mos xsr p2 70.115 [expr {2.655 - [lindex [extent p2] 1]}]
-mos xrei2 p084 72.295 [expr {2.655 - [lindex [extent p084] 1]}]
-rect nwell 60.02 -2.92 73.35 2.92
-rail 2.655 60.3 73.1
+set x 62.0
+foreach {name kind} {xms island xcs cascode1 xse p2 xsr p2 xrei2 p084 xpull pullup xdummy charge} {
+    lassign [extent $kind] hx hy
+    if {$name ne "xms"} {
+        set x [expr {$x + ($kind eq $previous ? $hx : $hx + 0.6)}]
+    }
+    mos $name $kind $x [expr {2.655 - $hy}]
+    set x [expr {$x + $hx}]
+    set previous $kind
+}
+set island_end $x
+rect nwell 60.02 -2.92 [expr {$island_end + 0.265}] 2.92
+rail 2.655 60.3 [expr {$island_end - 0.25}]
 tie xms s
 tie xrei2 s
+tie xpull s
 drop top xs1 $pin(xms,d) [upper xms]
 drop top xs1 $pin(xcs,s) [upper xcs]
+drop top xs1 $pin(xpull,d) [upper xpull]
 drop top xs1c $pin(xcs,d) [upper xcs]
 drop top xs1c $pin(xse,s) [upper xse]
 drop top xs2 $pin(xse,d) [upper xse]
@@ -282,9 +296,14 @@ drop top xs2 $pin(xsr,s) [upper xsr]
 drop top istack $pin(xsr,d) [upper xsr]
 reach top istack [expr {$pin(xsr,d) + 1.2}]
 drop top ring_enb $pin(xrei2,d) [upper xrei2]
-foreach {name net} {xms pbias xcs pstack xse enb xsr ring_enb xrei2 ring_en} {
+foreach {name net} {xms pbias xcs pstack xse enb xsr ring_enb xrei2 ring_en xpull ring_en xdummy pbias} {
     drop upper $net $pin($name,g) $pin($name,gy) h
 }
+
+# the dummy's source and drain reach ring_en from above, away from its pbias gate
+drop top ring_en $pin(xdummy,s) [upper xdummy]
+drop top ring_en $pin(xdummy,d) [upper xdummy]
+lane ring_en [expr {$island_end + 0.75}] {top upper}
 
 # logic, pmos row hung from one vdd rail and nmos row on one vss rail
 set yp -18.2
@@ -324,8 +343,8 @@ rail $yn 29.3 44.6
 # lanes between the channels
 set x 45.5
 foreach {net places} {
-    enb {upper middle lower} enp {upper middle lower} ring_en {upper middle}
-    ring_enb {upper lower} pcasc {upper lower}
+    pcasc {upper lower} enb {upper middle lower} enp {upper middle lower}
+    ring_en {upper middle} ring_enb {upper lower}
 } {
     lane $net $x $places
     set x [expr {$x + 0.6}]
@@ -335,6 +354,13 @@ via2 57.6 $track(top,vdd)
 reach top vdd 57.6
 stub 57.6 $yp $track(top,vdd)
 via1 57.6 $yp
+
+# pbias bypass under the vdd rail, its ring joining the rail
+lassign [extent bypass] hx hy
+mos xpbias_cap bypass 52.6 [expr {$yp - $hy}]
+tie xpbias_cap s
+tie xpbias_cap d
+drop upper pbias $pin(xpbias_cap,g) $pin(xpbias_cap,gy) h
 
 # nmos input row: sinks below, their cascodes above
 set sinks {dummy y y n n s n n n y y dummy}
@@ -436,7 +462,7 @@ proc segments {prefix x0 count length} {
         rect metal1 [expr {$x - 0.125}] [expr {$y - 0.4}] [expr {$x + 1.27 + 0.125}] [expr {$y + 0.4}]
     }
 }
-segments xrcasc 77.0 4 $rcasc_length
+segments xrcasc [expr {$island_end + 2.6}] 4 $rcasc_length
 drop upper pbias $pin(xrcasc0,x) $pin(xrcasc0,bottom)
 drop upper pcasc $pin(xrcasc3,x) $pin(xrcasc3,bottom)
 drop upper pstack [expr {$pin(xrcasc2,x) + 0.635}] $pin(xrcasc2,top)

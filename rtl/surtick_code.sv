@@ -7,6 +7,7 @@ module surtick_code #(
     input  logic [11:0] count,
     input  logic [11:0] count27,
     input  logic [9:0]  slope,
+    input  logic [9:0]  slope_hot,
     input  logic [7:0]  trim,
     output logic [5:0]  code
 );
@@ -18,6 +19,7 @@ module surtick_code #(
     localparam longint Reciprocal = ((64'd1 << FractionBits) + Denominator / 2) / Denominator;
 
     logic signed [12:0] difference;
+    logic        [9:0]  gain;
     logic        [9:0]  scale;
     logic signed [35:0] product;
     logic signed [63:0] scaled;
@@ -27,7 +29,10 @@ module surtick_code #(
 
     assign difference = $signed({1'b0, count}) - $signed({1'b0, count27});
     assign scale = 10'(N0) + 10'(trim);
-    assign product = 36'($signed(slope) * difference) * $signed({1'b0, scale});
+
+    // below the stored count the part is hotter than 27 C
+    assign gain = difference < 0 ? slope_hot : slope;
+    assign product = 36'($signed(gain) * difference) * $signed({1'b0, scale});
 
     // round half up, then drop the fraction bits
     assign scaled = 64'(product) * $signed({1'b0, 28'(Reciprocal)}) + (64'sd1 <<< (FractionBits - 1));

@@ -83,9 +83,23 @@ xcb5 ib pcasc xb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * the switches sit at the drain because a few mV at the source of this
 * weak-inversion device would cost several percent of its current
 xms xs1 pbias vdds vdds sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcs xs1c pstack xs1 vdds sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The cascode's size does not set the current. A w=4 l=2 cascode kicked pstack by
+* 145 mV at each ring_en edge, and this one has a sixteenth of its gate area.
+xcs xs1c pstack xs1 vdds sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xse xs2 enb xs1c vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr istack ring_enb xs2 vdds sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* istack charge compensation
+* xms takes channel charge from pbias as it enters saturation and gives it back as
+* it leaves. The dummy's channel forms and vanishes with ring_en and returns that
+* charge. The pull-up brings xs1 back to vdds within a nanosecond of ring_en falling,
+* so that both edges meet in time, and leaks about 1 pA into istack at ff, 85 C.
+xpull xs1 ring_en vdds vdds sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sized with the drawn wiring, which adds about 1 fF from ring_en to pbias
+xdummy ring_en pbias ring_en vdds sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pbias bypass, about 0.8 pF, so that what the dummy leaves over moves pbias little
+xpbias_cap vdd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * off state
 xpu pbias enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

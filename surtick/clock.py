@@ -4,7 +4,8 @@ from .measure import MeasureError, clock_figures, crossings, read_waveform
 from .design import rtl_parameter
 from .spice import BIAS, SimulationError, bench_drive, logic_sources, run, top_body
 
-SETTLE = 0.5e-6
+# the third period after en is within 0.003% of the settled one at every corner
+SETTLE = 0.35e-6
 PERIODS = 2
 TARGET_PERIOD = 125e-9
 # the trimmed period spreads by about +-40% in coarse steps between corners
@@ -18,7 +19,7 @@ def expected_period(trim):
 
 
 def oscillator(setup, name, trim, code, temp, vdd, bias=BIAS, period=None):
-    """Frequency (Hz) of clk_out over the last 2 periods after 0.5 us, ring off.
+    """Frequency (Hz) of clk_out over the last 2 periods after 0.35 us, ring off.
 
     The run lasts 1.5 periods longer than the measurement needs, at the period
     that the caller expects or at the longest that the trim code can give."""

@@ -8,6 +8,10 @@ from .spice import ROOT, SimulationError
 # signed slope on the slope pins, codes per count at the typical trim, 8 fraction bits
 DESIGN_SLOPE = 77
 
+# two-slope setting: slope on the cold side (count at or above count27), slope_hot on the hot side
+TWO_SLOPE_COLD = 62
+TWO_SLOPE_HOT = 89
+
 CODE_EVAL = ROOT / "build" / "rtl" / "code_eval.vvp"
 
 
@@ -19,12 +23,15 @@ def rtl_parameter(name):
     return int(match[1])
 
 
-def controller_code(count, count27, slope, trim):
-    """The fine code that the controller's own arithmetic returns, run in Icarus."""
+def controller_code(count, count27, slope, trim, slope_hot=None):
+    """The fine code that the controller's own arithmetic returns, run in Icarus;
+    slope_hot defaults to slope, the single-slope code."""
+    slope_hot = slope if slope_hot is None else slope_hot
     if not CODE_EVAL.is_file():
         raise SimulationError(f"{CODE_EVAL} is missing: run make first")
     done = subprocess.run(["vvp", "-n", str(CODE_EVAL), f"+count={count}", f"+count27={count27}",
-                           f"+slope={slope & 0x3ff}", f"+trim={trim}"], capture_output=True, text=True)
+                           f"+slope={slope & 0x3ff}", f"+slope_hot={slope_hot & 0x3ff}", f"+trim={trim}"],
+                          capture_output=True, text=True)
     match = re.search(r"^code = (\d+)$", done.stdout, re.M)
     if done.returncode or not match:
         raise SimulationError(f"code_eval failed: {done.stdout[-200:]} {done.stderr[-200:]}")

@@ -6,10 +6,11 @@ that each bank bit makes to it, the loop delay against temperature and
 supply, and the ring's frequency. A side's ramp time is R C, so each
 capacitance is a ramp time divided by R at 27 C."""
 
+import json
 import math
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 from . import blocks
 from .design import rtl_parameter
@@ -71,6 +72,21 @@ class Parameters:
         return value
 
 
+def save(parameters, path):
+    """The parameters as JSON, for reruns of the model without the block runs."""
+    path.write_text(json.dumps({name: {str(key): value for key, value in item.items()} if isinstance(item, dict)
+                                else item for name, item in asdict(parameters).items()}, indent=1))
+
+
+def load(path):
+    content = json.loads(path.read_text())
+    try:
+        return Parameters(**{name: {float(key) if "." in key else int(key): value for key, value in item.items()}
+                             if isinstance(item, dict) else item for name, item in content.items()})
+    except (TypeError, ValueError) as error:
+        raise SimulationError(f"{path}: not a set of model parameters ({error})") from None
+
+
 def interpolate(table, point):
     """Quadratic through the three nearest points of a table (linear with two,
     the value itself with one); no extrapolation beyond half a step."""
@@ -93,21 +109,44 @@ def interpolate(table, point):
     return total
 
 
-def run_model(parameters, trim, slope, count27, temp, vdd, phase, raw=False, ring=None):
+def conditions(parameters, temp, vdd):
+    """R (ohm), the side capacitance's scale against 27 C, the loop delay (s)
+    and the ring frequency (Hz) at a temperature and supply."""
+    return (interpolate(parameters.resistance, temp), interpolate(parameters.capacitance_scale, temp),
+            parameters.delay(temp, vdd), parameters.ring(temp, vdd))
+
+
+def pins(parameters, trim, slope, count27, slope_hot=None, scale=1.0):
+    """Plusargs of the model's testbench: capacitances at the given scale, and the controller's pins."""
+    fixed, coarse, fine = parameters.capacitances()
+    fixed, coarse, fine = fixed * scale, [value * scale for value in coarse], [value * scale for value in fine]
+    arguments = [f"+c_fixed={fixed:.6e}", f"+trim={trim}", f"+slope={slope & 0x3ff}", f"+count27={count27}"]
+    if slope_hot is not None:
+        arguments.append(f"+slope_hot={slope_hot & 0x3ff}")
+    arguments += [f"+c_coarse{bit}={value:.6e}" for bit, value in enumerate(coarse)]
+    arguments += [f"+c_fine{bit}={value:.6e}" for bit, value in enumerate(fine)]
+    return arguments
+
+
+def period(parameters, trim, code, resistance, scale, delay):
+    """The model's clock period (s), 2 R C + 2 tau."""
+    fixed, coarse, fine = parameters.capacitances()
+    capacitance = fixed + sum(value for bit, value in enumerate(coarse) if (trim >> bit) & 1) + sum(
+        value for bit, value in enumerate(fine) if (code >> bit) & 1)
+    return 2 * (resistance * scale * capacitance + delay)
+
+
+def run_model(parameters, trim, slope, count27, temp, vdd, phase, raw=False, ring=None, slope_hot=None):
     """One run of the model with the controller: (count, code, frequency in Hz),
     or with raw the clock at code 32 (count and code then read 0 and 32)."""
     if not MODEL.is_file():
         raise SimulationError(f"{MODEL} is missing: run make first")
-    ring = ring or parameters.ring(temp, vdd)
-    # the side's capacitance follows temperature by the ramp runs' scale
-    scale = interpolate(parameters.capacitance_scale, temp)
-    fixed, coarse, fine = parameters.capacitances()
-    fixed, coarse, fine = fixed * scale, [value * scale for value in coarse], [value * scale for value in fine]
-    arguments = [f"+r={interpolate(parameters.resistance, temp):.6e}", f"+c_fixed={fixed:.6e}",
-                 f"+tau={parameters.delay(temp, vdd):.6e}", f"+f_ring={ring:.6e}",
-                 f"+phase={phase}", f"+trim={trim}", f"+slope={slope & 0x3ff}", f"+count27={count27}"]
-    arguments += [f"+c_coarse{bit}={value:.6e}" for bit, value in enumerate(coarse)]
-    arguments += [f"+c_fine{bit}={value:.6e}" for bit, value in enumerate(fine)]
+    resistance, scale, delay, ring_hz = conditions(parameters, temp, vdd if ring is None else 1.8)
+    # a ring frequency from a run at another ibias stands in for the table's
+    if ring is not None:
+        delay, ring_hz = parameters.delay(temp, vdd), ring
+    arguments = [f"+r={resistance:.6e}", f"+tau={delay:.6e}", f"+f_ring={ring_hz:.6e}", f"+phase={phase}",
+                 *pins(parameters, trim, slope, count27, slope_hot, scale)]
     if raw:
         arguments.append("+raw")
     done = subprocess.run(["vvp", "-n", str(MODEL), *arguments], capture_output=True, text=True, timeout=60)
@@ -118,6 +157,21 @@ def run_model(parameters, trim, slope, count27, temp, vdd, phase, raw=False, rin
     if raw:
         return 0, 32, float(values["freq_hz"])
     return int(values["count"]), int(values["code"]), float(values["freq_hz"])
+
+
+def run_schedule(parameters, trim, slope, count27, schedule, track, slope_hot=None):
+    """The model's testbench through a schedule file (surtick.track); its record as text."""
+    if not MODEL.is_file():
+        raise SimulationError(f"{MODEL} is missing: run make first")
+    resistance, _, delay, ring_hz = conditions(parameters, 27.0, 1.8)
+    arguments = [f"+r={resistance:.6e}", f"+tau={delay:.6e}", f"+f_ring={ring_hz:.6e}", "+phase=0",
+                 f"+track={track}", f"+schedule={schedule}", *pins(parameters, trim, slope, count27, slope_hot)]
+    # the testbench stops itself on a count of periods; the timeout only guards a hung simulator
+    done = subprocess.run(["vvp", "-n", str(MODEL), *arguments], capture_output=True, text=True, timeout=600)
+    stopped = re.findall(r"^(?:FATAL|ERROR|VVP ERROR).*$", done.stdout + done.stderr, re.M)
+    if done.returncode or stopped:
+        raise SimulationError(f"model record failed: {stopped[0] if stopped else done.stderr[-300:]}")
+    return done.stdout
 
 
 def block_parameters(setup, base_trim, coarse_step, delay_points, rings, ring_supply=None):
@@ -172,8 +226,9 @@ def raw_frequency(parameters, trim, temp, vdd):
     return run_model(parameters, trim, 0, 0, temp, vdd, 0.0, raw=True)[2]
 
 
-def calibrations(parameters, trim, slope, count27, temp, vdd, ring=None):
+def calibrations(parameters, trim, slope, count27, temp, vdd, ring=None, slope_hot=None):
     """(count, code, frequency) at the window phases that give the lowest and
     the highest count, in that order."""
-    results = [run_model(parameters, trim, slope, count27, temp, vdd, phase, ring=ring) for phase in PHASES]
+    results = [run_model(parameters, trim, slope, count27, temp, vdd, phase, ring=ring, slope_hot=slope_hot)
+               for phase in PHASES]
     return min(results), max(results)

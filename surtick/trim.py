@@ -9,8 +9,21 @@ from .tester import TARGET_HZ, SearchError, trim_search
 
 
 def search(setup):
-    return trim_search(lambda trim: oscillator(setup, f"trim_{trim}", trim, 32, setup.temp, setup.vdd),
-                       setup.corner, first=rtl_parameter("T0"))
+    n0 = rtl_parameter("N0")
+    first = {}
+
+    # after the first run the corner's period is known, so later runs are sized from it
+    def frequency_at(trim):
+        period = None
+        if first:
+            (base, frequency), = first.items()
+            period = 1.15 / frequency * (n0 + trim) / (n0 + base)
+        result = oscillator(setup, f"trim_{trim}", trim, 32, setup.temp, setup.vdd, period=period)
+        if not first:
+            first[trim] = result
+        return result
+
+    return trim_search(frequency_at, setup.corner, first=rtl_parameter("T0"))
 
 
 def main():

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from surtick.design import DESIGN_SLOPE
-from surtick.loop import window_count
+from surtick.design import DESIGN_SLOPE, rtl_parameter
+from surtick.loop import read_pins, window_count
 from surtick.measure import MeasureError
 
 
@@ -38,13 +38,44 @@ def test_window_count_ring_enabled_before_clock():
         window_count(clock, edges(10e-9, 700), 50e-9)
 
 
+def deck_parameter(deck, name):
+    return re.search(rf"^\.param .*?\b{name}=(\{{[^}}]*\}}|\d+)", deck, re.M)[1]
+
+
 def test_loop_pins_match_the_design():
-    # the deck ties slope and count27 off by hand, and the post reads count27 from the configuration
+    # the locked rows run the single slope with tracking off, and the tt trim is T0
     root = Path(__file__).resolve().parent.parent
     deck = (root / "benches" / "loop.sp").read_text()
-    pins = re.search(r"^actrl \[(.*?)\]", deck, re.M | re.S)[1].replace("+", " ").split()
-    levels = "".join("1" if pin == "d_high" else "0" for pin in pins[12:34])
-    assert len(levels) == 22
-    assert int(levels[:10], 2) == DESIGN_SLOPE
-    configured = re.search(r"--count27 (\d+)", (root / "signoff" / "surtick.toml").read_text())
-    assert int(levels[10:], 2) == int(configured[1])
+    assert int(deck_parameter(deck, "slope_code")) == DESIGN_SLOPE
+    assert int(deck_parameter(deck, "slope_hot_code")) == DESIGN_SLOPE
+    assert int(deck_parameter(deck, "track_code")) == 0
+    trims = re.findall(r"\d+", deck_parameter(deck, "trim_code"))
+    assert int(trims[-1]) == rtl_parameter("T0")
+
+
+def write_pins(folder, text):
+    path = folder / "pins.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_pins_known_answer(tmp_path):
+    path = write_pins(tmp_path, "trim = 153\ncount27 = 255\ncode_low = 16\ncode_high = 17\nfreq27_mhz = 8.0097\n")
+    assert read_pins(path) == {"trim": 153, "count27": 255, "code_low": 16, "code_high": 17, "freq27_mhz": 8.0097}
+
+
+def test_read_pins_missing_line(tmp_path):
+    path = write_pins(tmp_path, "trim = 153\ncount27 = 255\ncode_low = 16\ncode_high = 17\n")
+    with pytest.raises(MeasureError):
+        read_pins(path)
+
+
+def test_read_pins_garbled(tmp_path):
+    path = write_pins(tmp_path, "trim = 153\ncount27 = x\ncode_low = 16\ncode_high = 17\nfreq27_mhz = 8\n")
+    with pytest.raises(MeasureError):
+        read_pins(path)
+
+
+def test_read_pins_no_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_pins(tmp_path / "pins.txt")

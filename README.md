@@ -67,6 +67,18 @@ ring cycles over the next 32, waits 3 more and sets
 
 It then latches the code, raises done and powers the sensor down.
 
+Three modes follow the specification's behaviour when their pins are at
+their defaults (slope_hot equal to slope, track at 0, slow_en low), and the
+specification's rows are judged that way. slope_hot takes the place of slope
+when the count is below count27, so a cold and a hot slope can follow the
+bowed residual of a single one. With track at n > 0 the controller
+recalibrates every 2^(n+5) periods with the code held, converts the count to
+its code-32 value by the exact ratio (N0 + trim)/(N0 + trim + ρ'·(code - 32)),
+and moves the code at most one LSB toward the result, with done high; an
+en_cal edge always starts a full calibration. clk_slow divides clk_out by
+244 or 245 under a 6-bit accumulator that adds 9, exactly 15625/64 on
+average. The datasheet's Modes section has the settings.
+
 ## Results
 
 The extracted column ("ext") is from `signoff run signoff/surtick.toml` in a
@@ -178,10 +190,14 @@ budget's margin is therefore thin.
 | en_cal | input | a rising edge, or a high level when en rises, starts one calibration; edges during a calibration are ignored |
 | trim[7:0] | input, static | coarse trim, also read by the controller |
 | slope[9:0] | input, static | signed slope in codes per count at the typical trim, 8 fraction bits; the design value is 77 |
+| slope_hot[9:0] | input, static | slope used when the count is below count27 (above 27 C), same format; equal to slope gives the single-slope code, and the recommended pair is slope 60 with slope_hot 90 |
 | count27[11:0] | input, static | ring count stored at 27 C |
+| track[3:0] | input, static | 0 calibrates on en_cal only; n from 1 to 15 recalibrates every 2^(n+5) clock periods after the first calibration, holding the code and moving it at most one LSB |
+| slow_en | input | high runs clk_slow, low holds it low |
 | clk_out | output | the clock, 8.00 MHz after trim |
 | code[5:0] | output | fine code in use |
 | done | output | set when the code is latched; cleared by the next calibration or by en low |
+| clk_slow | output | clk_out divided by 244 + 9/64 on average, 32.768 kHz at 8.00 MHz |
 
 ## Tester procedure
 
@@ -218,6 +234,7 @@ Design runs outside the sign-off, each logged under `build/`:
 | `make head-model` | the cal procedure at tt and ss_cold with res_high_po's head given the original model's tc1 and tc2, through a generated copy of the kit's combined resistor models |
 | `make crossings` | the drawn blocks' benches and the osc, regulator and startup benches at ff 85 C 1.62 V, ss 85 C 1.62 V, ff -20 C 1.98 V, and with the passives against the transistors (ss with low R and C, ff with high R and C) at -20 and 85 C |
 | `make cal-crossings` | the whole cal procedure at both passives-against-transistors pairings |
+| `make loop-tracking` | the whole loop at tt with track = 1 through its first tracking recalibration (24 us), with the code before and after it and every period in `build/loop_tracking/` |
 | `make mismatch` | the tester procedure and calibration on 8 fixed-seed mismatch samples at tt |
 | `make sweep-crossings` | the model's sweeps at both passives-against-transistors pairings |
 | `make linearity` | every trim and fine code of the extracted banks, from one ramp run that toggles each bit, at tt, ss_cold and ff_hot |
