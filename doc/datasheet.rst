@@ -72,7 +72,7 @@ Ports
      - 10 uA into the pin from the SoC's reference (see Integration)
    * - en
      - input
-     - high runs the oscillator; low powers it down, discharges both sides and resets the controller
+     - high runs the oscillator; low powers it down, discharges both sides and resets the controller. en is the controller's only reset, so it must be low while vdd comes up. With en held high, a calibration needs an en_cal edge
    * - en_cal
      - input
      - a rising edge, or a high level when en rises, starts one calibration; edges during a calibration are ignored
@@ -147,7 +147,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures are from the clean-clone sign-off run on commit 7ca7799
+Figures are from the clean-clone sign-off run on commit 1fb4fd6
 (``signoff run signoff/surtick.toml`` through ``.ci/run``): "ext" on the
 extracted core, "model" from the sweep bench's real-number model with the
 controller, its parameters from block runs of the extracted core at the
@@ -165,27 +165,33 @@ same corner. Figures in bold miss their limit.
      - Source
    * - frequency after trim at 27 C, 1.8 V, error against 8.00 MHz (%)
      - ±0.5
-     - -0.21
-     - -0.31
-     - +0.12
+     - -0.10
+     - -0.24
+     - -0.10
+     - ext, trim bench
+   * - trim stored by the tester procedure
+     -
+     - 80
+     - 34
+     - 154
      - ext, trim bench
    * - calibrated drift from -20 to 85 C at 1.8 V (%)
      - 1.0
-     - 0.43
+     - 0.59
      - 0.58
-     - 0.85
+     - 0.70
      - ext, cal bench
    * - the same in 5 K steps at every window phase (%)
      - 1.0
      - 0.36
-     - 0.53
-     - 0.60
+     - 0.56
+     - 0.64
      - model, sweep bench
    * - the same with ibias 5% below and above its 27 C value (%)
      - 1.0
-     - **1.49**
-     - **1.51**
-     - **1.84**
+     - **1.54**
+     - **1.56**
+     - **1.71**
      - model, sweep bench
    * - calibrated drift from 1.62 to 1.98 V at 27 C (%)
      - 0.75
@@ -195,39 +201,57 @@ same corner. Figures in bold miss their limit.
      - ext, cal bench
    * - model against transistors, calibrated, -20, 27, 85 C (%)
      - 0.3
-     - 0.08
+     - 0.06
      - 0.09
-     - 0.21
+     - 0.13
      - ext and model, cal bench
    * - raw drift at -20 / 85 C, before calibration (%)
      -
-     - +2.42 / -3.42
-     - +2.42 / -3.41
-     - +2.40 / -3.38
+     - +2.41 / -3.40
+     - +2.41 / -3.39
+     - +2.38 / -3.37
      - ext, cal bench
    * - fine step (% of the period)
      -
      - 0.249
      - 0.342
-     - 0.173
+     - 0.174
      - model's block runs, cal bench
+   * - coarse step at the stored trim (% of the period)
+     -
+     - 0.49
+     - 0.74
+     - 0.37
+     - ext, trim bench (the two adjacent trims that bracket 8.00 MHz)
    * - frequency sigma/mean before trim, 30 mismatch samples (%)
      - 1.5
-     - 0.29
+     - 0.36
      -
      -
      - ext, osc bench
-   * - supply current, running, calibration off (uA)
+   * - supply current of vdd and vdds, running, calibration off (uA)
+     -
+     - 57.4
+     -
+     -
+     - ext, osc bench
+   * - controller current at 8 MHz, ring stopped (uA)
+     -
+     - 25.5
+     -
+     -
+     - flow's power report, typical library
+   * - supply current of the IP, the two above together (uA)
      - 100
-     - 57.7
+     - 82.9
      -
      -
-     - ext, osc bench
+     - sum of the two runs above
    * - first full period after en, worst of -20 and 85 C (us)
      - 2.0
-     - 0.24
-     - 0.31
-     - 0.18
+     - 0.26
+     - 0.33
+     - 0.20
      - ext, startup bench
    * - calibration time from en_cal to done (periods)
      - 80
@@ -237,22 +261,22 @@ same corner. Figures in bold miss their limit.
      - ext, loop bench
    * - whole loop, frequency after calibration against 8 MHz (%)
      - ±0.5
-     - -0.22
+     - -0.10
      -
      -
+     - ext, loop bench
+   * - whole loop, frequency after calibration against the corner's 27 C value (%)
+     - ±1.0
+     - 0.00
+     - +0.02
+     - -0.82
      - ext, loop bench
    * - sensing path current after calibration, 85 C (uA)
      - 0.5
      -
      -
-     - 0.096
+     - 0.104
      - ext, loop bench
-   * - controller current at 8 MHz, ring stopped (uA)
-     -
-     - 9.3
-     -
-     -
-     - flow's power report, typical library
    * - period jitter, estimate (ps rms)
      -
      - 205
@@ -260,19 +284,36 @@ same corner. Figures in bold miss their limit.
      -
      - .noise estimate, see below
 
-The coarse step is 0.50% (tt), 0.52% (ss_cold) and 0.47% (ff_hot) of the
-period on average; its worst carry (127 to 128) lies 0.32, 0.22 and 0.42
+The whole loop runs at each corner's own temperature and supply with that
+corner's trim and stored count. The specification's supply-current row
+covers the whole IP, so the analog current and the controller's are given
+side by side. The locked row judges the analog current alone, and the sum
+is of two different runs. The controller's current is the flow's power
+report on the routed netlist, and it moves between flow runs of the same
+controller (28.1 uA in the run recorded in the design notes, Controller
+current). A power budget should take the larger figure.
+
+The coarse step grows as the trim falls, because each step adds the same
+capacitance to a smaller total. At the stored trims it is 0.49% (tt, trims
+79 to 80), 0.74% (ss_cold, 33 to 34) and 0.37% (ff_hot, 153 to 154) of the
+period (trim bench, same run). ``make linearity`` builds every trim and
+fine code from the steps of the extracted banks' bits at trim 80, on
+commit 291ca1e's working tree (the banks have not changed since). There
+the coarse step is 0.50% (tt), 0.52% (ss_cold) and 0.47% (ff_hot) of the
+period on average, its worst carry (127 to 128) lies 0.32, 0.22 and 0.42
 steps from the mean, and the fine bank's 31 to 32 step 0.36, 0.28 and 0.49
-fine steps from its mean (``make linearity``, model's ramp runs of the
-extracted banks on commit 291ca1e's working tree). rc_core's own rows hold
-the carry steps in the bank's own bench (see the README).
+fine steps from its mean. The bank's linearity at each corner's own trim
+waits for the linearity run with every block drawn, and is listed as open.
+rc_core's own rows hold the carry steps in the bank's own bench (see the
+README).
 
 Curves
 ------
 
-The curves come from ``make curves`` on the working tree of commit
-fc29f2b: the model's sweeps at each corner, and a start-up run of the
-extracted core at tt.
+The curves are drawn by ``doc/curves.py`` (as ``make curves`` runs it) from
+the sweep and startup benches' folders of the clean-clone run on commit
+1fb4fd6: the model's sweeps at each corner, and a start-up run of the
+extracted core at tt and -20 C.
 
 .. image:: curve_temperature.png
 
@@ -282,7 +323,7 @@ extracted core at tt.
 
 The model's supply sweep holds the ramp time at its 1.8 V value and moves
 only the loop delay and the ring with supply, so its figures differ from
-the transistors' above (0.22% against 0.28% at tt, 0.39% against 0.17% at
+the transistors' above (0.23% against 0.28% at tt, 0.35% against 0.17% at
 ss_cold).
 
 .. image:: curve_startup.png
@@ -290,7 +331,7 @@ ss_cold).
 Drawn core
 ----------
 
-rc_core (21,580 um²), bias_mirror (4,369 um²) and comparator (737 um²) are
+rc_core (21,580 um²), bias_mirror (4,658 um²) and comparator (737 um²) are
 drawn in Magic and pass DRC in KLayout and Magic and LVS in Netgen.
 
 .. image:: layout_rc_core.png
@@ -330,12 +371,12 @@ measurement are printed as such.
    * - bank quantization, half the largest fine step (0.32% at ss_cold)
      - 0.16
      - 0.171
-     - ss_cold (clean-clone sign-off run on commit 7ca7799, extracted core)
+     - ss_cold (clean-clone sign-off run on commit 1fb4fd6, extracted core)
      - no
    * - head model uncertainty, heads at most 5% of R
      - 0.10
      - 0.47
-     - tt (make head-model design run on commit fc29f2b and clean-clone sign-off run on commit 7ca7799, extracted core)
+     - tt (make head-model design run on commit fc29f2b and clean-clone sign-off run on commit 7ca7799, extracted core with the earlier bias_mirror)
      - no
    * - correction gain error left after the trim factor
      - 0.10
@@ -354,8 +395,8 @@ measurement are printed as such.
      -
    * - ibias within 5% of its 27 C value over temperature, through the stack
      - 0.10
-     - 1.249
-     - ff_hot (clean-clone sign-off run on commit 7ca7799, model from block runs of the extracted core)
+     - 1.175
+     - tt (clean-clone sign-off run on commit 1fb4fd6, model from block runs of the extracted core)
      - no
    * - comparator delay (its straight part is corrected with the resistor's drift and its bend is in the curvature line)
      - 0.00
@@ -384,8 +425,8 @@ measurement are printed as such.
      -
    * - the row as measured, against its limit
      - 1.00
-     - 0.852
-     - ff_hot (clean-clone sign-off run on commit 7ca7799, extracted core)
+     - 0.696
+     - ff_hot (clean-clone sign-off run on commit 1fb4fd6, extracted core)
      - yes
 
 .. list-table:: Supply row, ±0.75% from 1.62 to 1.98 V at 27 C
@@ -429,8 +470,8 @@ measurement are printed as such.
      -
    * - the row as measured, against its limit
      - 0.75
-     - 0.281
-     - tt (clean-clone sign-off run on commit 7ca7799, extracted core)
+     - 0.278
+     - tt (clean-clone sign-off run on commit 1fb4fd6, extracted core)
      - yes
 
 .. list-table:: Trim row, ±0.5% of 8.00 MHz at 27 C and 1.8 V
@@ -444,8 +485,8 @@ measurement are printed as such.
      - Within
    * - half a coarse step
      - 0.375
-     - 0.259
-     - ss_cold (make linearity on commit 291ca1e, extracted banks)
+     - 0.369
+     - ss_cold (clean-clone sign-off run on commit 1fb4fd6, trim bench's adjacent trims, extracted core)
      - yes
    * - margin
      - 0.125
@@ -454,27 +495,30 @@ measurement are printed as such.
      -
    * - worst-case sum of the lines, margin included
      - 0.50
-     - 0.259
+     - 0.369
      -
      -
    * - root-sum-square of the lines, margin left out
      - 0.375
-     - 0.259
+     - 0.369
      -
      -
    * - the row as measured, against its limit
      - 0.50
-     - -0.309
-     - ss_cold (clean-clone sign-off run on commit 7ca7799, extracted core)
+     - -0.241
+     - ss_cold (clean-clone sign-off run on commit 1fb4fd6, extracted core)
      - yes
 
 The budget's tool reports three temperature lines over their allocation:
 ibias at ±5% (the specification of the SoC's reference here is ±1%), the
-bank quantization at ss_cold, and the head model uncertainty at tt, where
-the original head model moves the calibrated drift from 0.43% to 0.90%
-(both within the row). The row itself is met at every corner. The gain
-spread and the curvature have no measurement of their own yet; the model's
-sweep shows them together (see Curves).
+bank quantization at ss_cold, and the head model uncertainty at tt. The
+head model line is from the design before the present bias_mirror, where
+the original head model moved the calibrated drift at tt from 0.43% to
+0.90% (both within the row), and it has not been rerun since. The row
+itself is met at every corner. The gain spread and the curvature have no
+measurement of their own yet, and the model's sweep shows them together
+(see Curves). Half a coarse step is taken at each corner's own trim, and
+at ss_cold's trim of 34 it uses 0.369% of the 0.375% allocated.
 
 
 Modes
@@ -489,17 +533,27 @@ Two slopes
    temperature range read low at every corner, because the resistor's
    curvature and the ring's differ. slope_hot is used when the count lies
    below count27 (above 27 C) and slope when it lies at or above it. The
-   recommended pins are slope = 60 and slope_hot = 90 (0.234 and 0.352
+   recommended pins are slope = 62 and slope_hot = 89 (0.242 and 0.348
    codes per count). The pair was chosen from the best cold and hot slopes
    that the cal bench prints at tt, ss_cold and ff_hot and on the fixed-seed
    mismatch samples at tt. On the extracted core the best pairs are
    65.25 / 92.75 at tt, 77.25 / 99.25 at ss_cold and 61.75 / 97.75 at
-   ff_hot (cal bench, ``signoff sim`` on the working tree of this
-   revision), and the recommended pair gives 0.063%, 0.250% and 0.184%
-   over temperature where one slope gives 0.594%, 0.577% and 0.696%. The stored count is searched with both pins set, as in
-   the single-slope procedure. A part's own best pair can be found at test
-   by calibrating at two further temperatures, but the recommended pair
-   needs no such step.
+   ff_hot. The stored count is searched with both pins set, as in the
+   single-slope procedure. A part's own best pair can be found at test by
+   calibrating at two further temperatures, but the recommended pair needs
+   no such step.
+
+   The cal bench calibrates at -20, 27 and 85 C alone, with the counts
+   that its separate sensor and oscillator runs give. There the
+   recommended pair gives 0.063%, 0.250% and 0.169% at tt, ss_cold and
+   ff_hot, where one slope gives 0.594%, 0.577% and 0.696%. Those three
+   points do not bound the range, because the two-slope error is no longer
+   largest at the ends. Over -20 to 85 C in 5 K steps at every window
+   phase, the model with the controller gives 0.302%, 0.475% and 0.293%
+   with the pair (worst at 45, -10 and 80 C), against 0.361%, 0.563% and
+   0.642% with one slope (sweep bench). Both sets are from the clean-clone
+   run on commit 1fb4fd6, with the stored count rounded down as the Tester
+   procedure gives it.
 
 Tracking
    With track = n (1 to 15) the controller starts a recalibration every
@@ -514,8 +568,9 @@ Tracking
    calibration from code 32 with done low. track may change at any time
    and takes effect at the next interval. The sensing path runs for 44
    periods of every interval. Its average current is below, from the
-   whole-loop runs' sensing current while the ring runs (8.2 uA at tt,
-   8.7 uA at ss_cold, 8.5 uA at ff_hot) and after done (0.10 uA at ff_hot).
+   whole-loop runs' vdds current while ring_en is high (8.39 uA at tt,
+   8.70 uA at ss_cold, 8.45 uA at ff_hot) and after done (0.104 uA at
+   ff_hot), in the clean-clone run on commit 1fb4fd6.
 
    .. list-table::
       :header-rows: 1
@@ -531,27 +586,27 @@ Tracking
       * - 2
         - 128
         - 16 us
-        - 3.0
+        - 3.1
       * - 3
         - 256
         - 32 us
-        - 1.5
+        - 1.6
       * - 4
         - 512
         - 64 us
-        - 0.82
+        - 0.84
       * - 5
         - 1,024
         - 128 us
-        - 0.46
+        - 0.47
       * - 6
         - 2,048
         - 256 us
-        - 0.28
+        - 0.29
       * - 10
         - 32,768
         - 4.1 ms
-        - 0.11
+        - 0.12
       * - 15
         - 1,048,576
         - 131 ms
@@ -560,6 +615,19 @@ Tracking
    track = 5 is the least setting that keeps the average within the
    specification's 0.5 uA for the sensing path. At one LSB (about 4 K of
    raw drift) a recalibration, track = 15 follows about 30 K a second.
+
+   The sweep bench's tracking record runs the model with the controller
+   at track = 1 and the two-slope pins from -20 to 85 C and back at 1 K an
+   interval. Then, at -20 C, the supply runs from 1.62 to 1.98 V and back
+   over 100 intervals and steps by 0.18 V up to 1.8 V. In the clean-clone
+   run on commit
+   1fb4fd6 its largest error against the 27 C value is 0.36%, 0.59% and
+   0.46% at tt, ss_cold and ff_hot, and no step between periods exceeds
+   one fine code. At -20 C on ss_cold and ff_hot the tracked code
+   alternates between two adjacent codes, only one of which en_cal gives
+   there (37 and 38 against 38, 46 and 47 against 46). That row is open.
+
+   .. image:: curve_tracking.png
 
 clk_slow
    clk_out is divided by 244 or 245 under a 6-bit accumulator that adds 9
@@ -580,23 +648,32 @@ with en high and the fine code at its reset value of 32.
 1. Coarse trim. The tester writes trim, measures clk_out's frequency and
    moves trim by secant steps on the period, which is close to linear in
    trim, until two adjacent codes bracket 8.00 MHz; the one nearer 8.00 MHz
-   is stored. The search starts at the typical trim of 80 and needs three to
-   five measurements (trim bench at tt, ss_cold and ff_hot). One coarse step
-   is 0.49% to 0.55% of the period, so the trimmed clock lies within
-   ±0.28% of 8.00 MHz.
-2. Stored count. With the stored trim and the design slope on the pins, the
-   tester writes an estimate to count27, raises en_cal, waits for done and
-   reads code. The estimate moves against the code's offset from 32 until
-   the code reads 32; both edges of the band of estimates that read 32 are
-   then found by doubling steps and bisection, and their midpoint is
-   stored. The band is three to five counts wide, and the search takes 12
-   to 21 calibrations (the tester code on the counts of tt, ss_cold and
-   ff_hot).
+   is stored, so the trimmed clock lies within half a coarse step of
+   8.00 MHz. The search starts at the typical trim of 80 and needs three or
+   four measurements. The coarse step grows as the trim falls. At the
+   lowest trim of the corners, ss_cold's 34, it is 0.74% of the period, so
+   half a step is 0.37%, against 0.49% at tt's trim of 80 and 0.37% at
+   ff_hot's trim of 154. A part whose trim lies below 34 has a larger step.
+   These figures are the trim bench's in the clean-clone run on commit
+   1fb4fd6 (extracted core), and the bank's linearity at each corner's own
+   trim is still open (see Electrical characteristics).
+2. Stored count. With the stored trim and the design slope on the pins (or
+   both two-slope pins, for that mode), the tester writes an estimate to
+   count27, raises en_cal, waits for done and reads code. The estimate
+   moves against the code's offset from 32 until the code reads 32. Both
+   edges of the band of estimates that read 32 are then found by doubling
+   steps and bisection, and their midpoint, rounded down, is stored. Every
+   figure of this datasheet is taken at that count. With two slopes the
+   band is wider on the cold side and its midpoint can fall on a half, so a
+   tester that rounds up stores one count more. The band is three to five
+   counts wide, and the search takes 17 to 19 calibrations from a first
+   estimate of 2048 (``surtick/tester.py`` run on the cal bench's 27 C
+   counts of 283, 286 and 267 from the same run).
 
 The tester needs a frequency counter on clk_out (0.01% in 1 ms of gate
 time, 8,000 periods), the 10 uA ibias, and write access to trim and count27
 in the part's non-volatile memory. One calibration lasts 46 clock periods
-(5.75 us), so the stored count takes about 0.13 ms, and with five 1 ms
+(5.75 us), so the stored count takes about 0.11 ms, and with five 1 ms
 frequency measurements the whole procedure takes under 10 ms of tester time
 per part. ``surtick/tester.py`` holds both searches as the benches run them.
 
@@ -606,32 +683,43 @@ Integration
 ibias
    10 uA sunk into the pin from the SoC's reference. The oscillator's period
    does not depend on its value to first order, but the sensing ring's
-   count does, through the diode stack that sets the ring's supply: 5% of
-   change moves the count by 12 to 18, three to eight codes. The SoC's
-   reference should hold ibias within ±1% of its 27 C value from -20 to
-   85 C. At ±5% the model's calibrated drift grows to the figures in the
-   table above; scaled linearly, ±1% adds 0.20% to 0.25%, which the
-   temperature row's margin at ff_hot (0.15%) does not hold. The current still
-   flows into the input diode while en is low, so the SoC turns its
-   reference off to save it.
+   count does, through the diode stack that sets the ring's supply. A 5%
+   change moves the count by 12 to 17 at -20 and 85 C, three to seven
+   codes (the sweep bench's ring runs at each ibias). The SoC's reference
+   should hold ibias within ±1% of its 27 C value from -20 to 85 C. At ±5%
+   the model's calibrated drift grows to the figures in the table above,
+   1.00% to 1.18% more than at nominal ibias. Scaled linearly, ±1% adds
+   about 0.20% to 0.24%, an estimate within the temperature row's margin
+   at ff_hot, where the cal bench reads 0.70% against the row's 1.0%. All
+   these figures are from the clean-clone run on commit 1fb4fd6. The
+   current still flows into the input diode while en is low, so the SoC
+   turns its reference off to save it.
 
 vdds
    Joined to vdd in the SoC. It is a pin of its own so that the sensing
-   path's current (under 0.1 uA after calibration) can be measured.
+   path's current (about 0.1 uA after calibration) can be measured.
 
 en and en_cal
-   clk_out's first full period ends within 0.35 us of en rising. en_cal is
-   synchronized to clk_out, so its pulse must last at least one clock period
-   (125 ns). A rising edge of en_cal, or en_cal high when en rises, starts
-   one calibration; done rises 46 periods later and stays high until the
-   next calibration starts or en falls. Edges of en_cal during a calibration
-   are ignored. en low resets the controller, and the code returns to 32.
+   en is the controller's only reset, so it must be low while vdd comes
+   up. With en held high, a calibration needs an en_cal edge. An en_cal
+   level already high when en rises counts as an edge, but with en and
+   en_cal both tied high from power-up a calibration may never start, and
+   code and done keep whatever state the flops power up in. clk_out's
+   first full period ends within 0.35 us of en rising (startup bench in the
+   clean-clone run on commit 1fb4fd6, worst 0.33 us at ss_cold and -20 C).
+   en_cal is synchronized to clk_out, so its pulse must last at least one
+   clock period (125 ns). A rising edge of en_cal, or en_cal high when en
+   rises, starts one calibration; done rises 46 periods later and stays
+   high until the next calibration starts or en falls. Edges of en_cal
+   during a calibration are ignored. en low resets the controller, and the
+   code returns to 32.
 
 Recalibration
    A calibration sets the code to 32 for its 46 periods and then to the new
    code. On a part running away from 27 C the clock therefore steps by the
    old code's offset from 32, 0.25% a code, for 5.75 us and back: about
-   2.7% (11 codes) at -20 C and 3% (12 codes) at 85 C at tt. A system that
+   2.7% (11 codes) at -20 C and 3% (12 codes) at 85 C at tt (cal bench in
+   the clean-clone run on commit 1fb4fd6). A system that
    cannot tolerate the step uses tracking (see Modes), which keeps the code
    in use while it measures and moves it by at most one LSB.
 
@@ -644,6 +732,9 @@ blocks), not a measurement: ngspice has no periodic noise analysis and its
 devices are silent in transient. The deck holds the bias mirror, the core's
 resistor path and side, and the comparator at the crossing, with a small
 source that cancels the comparator's offset and serves as the noise input.
+The run was made on the working tree of commit 291ca1e, before the present
+bias_mirror (the kick-free istack copy and the pbias bypass), and has not
+been rerun since.
 
 .. list-table::
    :header-rows: 1

@@ -377,6 +377,13 @@ synthesis of the controller.
      - The trim's half step is quoted at the mean step (0.26%), while one
        coarse step is 0.72% at ss_cold's trim of 34.
      - moderate
-     - Not fixed yet. The datasheet and the measured budget are corrected
-       with the drawn bank's linearity at each corner's own trim.
-     - Open, listed in ``signoff/pending``.
+     - The datasheet and the measured budget give the step at each
+       corner's own trim. The bank's linearity there is not shown yet.
+     - Trim bench; the linearity part is open in ``signoff/pending``.
+   * - D5
+     - Datasheet and README gave the earlier mirror's figures, the
+       two-slope figures as the whole range's, and no controller current
+       or power-up rule for en.
+     - moderate
+     - Restated from the clean-clone run.
+     - Reading.
