@@ -622,8 +622,10 @@ Tracking
    over 100 intervals and steps by 0.18 V up to 1.8 V. In the clean-clone
    run on commit
    1fb4fd6 its largest error against the 27 C value is 0.36%, 0.59% and
-   0.46% at tt, ss_cold and ff_hot, and no step between periods exceeds
-   one fine code. At -20 C on ss_cold and ff_hot the tracked code
+   0.46% at tt, ss_cold and ff_hot. No step that the controller makes
+   between periods exceeds one fine code, and a step across a change of
+   the record's own temperature or supply, which moves the raw clock as
+   well, reaches 1.13 codes (ss_cold). At -20 C on ss_cold and ff_hot the tracked code
    alternates between two adjacent codes, only one of which en_cal gives
    there (37 and 38 against 38, 46 and 47 against 46). That row is open.
 
