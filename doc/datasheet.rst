@@ -290,13 +290,13 @@ covers the whole IP, so the analog current and the controller's are given
 side by side. The locked row judges the analog current alone, and the sum
 is of two different runs. The controller's current is the flow's power
 report on the routed netlist, and it moves between flow runs of the same
-controller (28.1 uA in the run recorded in the design notes, Controller
-current). A power budget should take the larger figure.
+controller (28.1 uA in the run that landed the controller in commit
+dfce6c1, design notes, Controller current). A power budget should take the
+larger figure.
 
 The coarse step grows as the trim falls, because each step adds the same
-capacitance to a smaller total. At the stored trims it is 0.49% (tt, trims
-79 to 80), 0.74% (ss_cold, 33 to 34) and 0.37% (ff_hot, 153 to 154) of the
-period (trim bench, same run). ``make linearity`` builds every trim and
+capacitance to a smaller total, so the table gives it at each corner's
+stored trim (trims 79 to 80, 33 to 34 and 153 to 154). ``make linearity`` builds every trim and
 fine code from the steps of the extracted banks' bits at trim 80, on
 commit 291ca1e's working tree (the banks have not changed since). There
 the coarse step is 0.50% (tt), 0.52% (ss_cold) and 0.47% (ff_hot) of the
@@ -517,8 +517,7 @@ the original head model moved the calibrated drift at tt from 0.43% to
 0.90% (both within the row), and it has not been rerun since. The row
 itself is met at every corner. The gain spread and the curvature have no
 measurement of their own yet, and the model's sweep shows them together
-(see Curves). Half a coarse step is taken at each corner's own trim, and
-at ss_cold's trim of 34 it uses 0.369% of the 0.375% allocated.
+(see Curves). Half a coarse step is taken at each corner's stored trim.
 
 
 Modes
@@ -652,13 +651,11 @@ with en high and the fine code at its reset value of 32.
    trim, until two adjacent codes bracket 8.00 MHz; the one nearer 8.00 MHz
    is stored, so the trimmed clock lies within half a coarse step of
    8.00 MHz. The search starts at the typical trim of 80 and needs three or
-   four measurements. The coarse step grows as the trim falls. At the
-   lowest trim of the corners, ss_cold's 34, it is 0.74% of the period, so
-   half a step is 0.37%, against 0.49% at tt's trim of 80 and 0.37% at
-   ff_hot's trim of 154. A part whose trim lies below 34 has a larger step.
-   These figures are the trim bench's in the clean-clone run on commit
-   1fb4fd6 (extracted core), and the bank's linearity at each corner's own
-   trim is still open (see Electrical characteristics).
+   four measurements. The coarse step grows as the trim falls (see
+   Electrical characteristics), so half a step is largest at ss_cold's trim
+   of 34, the lowest of the corners, at 0.37%. A part whose trim lies below
+   34 has a larger step, and the bank's linearity at each corner's own trim
+   is still open.
 2. Stored count. With the stored trim and the design slope on the pins (or
    both two-slope pins, for that mode), the tester writes an estimate to
    count27, raises en_cal, waits for done and reads code. The estimate

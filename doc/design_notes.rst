@@ -595,8 +595,9 @@ Code arithmetic at the ring's rate
    223 cases of the bench take about 20 s on the new netlist.
 
 Controller current
-   The flow's current at 8 MHz with the ring stopped rose from 9.3 to 28.1 uA,
-   against 5 uA in the plan's budget. The clean-clone run on commit 1fb4fd6,
+   The flow's current at 8 MHz with the ring stopped rose from 9.3 to 28.1 uA
+   (the run that landed the controller in commit dfce6c1), against 5 uA in
+   the plan's budget. The clean-clone run on commit 1fb4fd6,
    with the same controller, read 25.5 uA, so the figure moves by about 10%
    from one flow run to the next. The clk domain went from 22 to 66
    flops, of which the tracking interval counter (24) and the clk_slow divider

@@ -125,14 +125,10 @@ devices, low R and C, 1.98 V, 85 C).
 
 Figures in bold miss their limit; those of the ext and model columns stand
 in `signoff/pending`, and the schematic's are explained below. The
-whole loop at ss_cold and ff_hot runs at the corner's own temperature and
-supply, with that corner's trim and stored count. The specification's
-supply current covers the whole IP: the analog blocks draw 57.4 uA and the
-controller 25.5 uA, 82.9 uA in all against the 100 uA limit. The
-controller's figure is the flow's power report on the routed netlist, and
-it moves between flow runs of the same controller (28.1 uA in the run
-recorded in doc/design_notes.rst, Controller current). The locked
-supply-current row judges the analog figure alone. The controller's other
+specification's supply current covers the whole IP: the analog blocks draw
+57.4 uA and the controller 25.5 uA, 82.9 uA in all against the 100 uA
+limit, and the datasheet's Electrical characteristics say how far the
+controller's figure moves between flow runs. The controller's other
 rows are met in the same run: the self-checking bench around the model
 reports 0 failures in 228 cases on the RTL and 223 on the synthesized
 netlist, the reset test 0 unknown outputs, and the stock OpenROAD flow on
