@@ -184,7 +184,10 @@ cal bench, 23.0 for loop (8.5 at ss_cold), 18.9 for osc, 12.6 for sweep,
 9.6 for trim, 9.0 for startup, 7.8 for kick and 2.0 for regulator, and the
 planted faults took 760 s of wall time after the benches. The earlier clean-clone run on
 commit 7ca7799, before the modes, the kick deck and the new bias_mirror,
-took 19.9 minutes and 103.1 CPU-minutes.
+took 19.9 minutes and 103.1 CPU-minutes. A later clean-clone run on commit
+b690964 (documents changed only) gave the same figures in every row and
+took 29.8 minutes and 144.2 CPU-minutes, so the CPU budget is missed in
+both runs, and the wall time varies by about 10% from one run to the next.
 
 ## Ports
 
